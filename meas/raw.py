@@ -71,14 +71,25 @@ def _ascii_values(data, start, points, count, complex_values, path):
 def read_wrdata(path, names):
     """A table written by `wrdata` with wr_singlescale set: the scale, then one column per name."""
     try:
-        table = np.loadtxt(path, ndmin=2)
+        header = Path(path).read_text().split("\n", 1)[0]
+        skip = 0 if re.match(r"\s*[-+\d.]", header) else 1
+        table = np.loadtxt(path, ndmin=2, skiprows=skip)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from None
-    header = Path(path).read_text().split("\n", 1)[0]
-    if not re.match(r"\s*[-+\d.]", header):
-        table = np.loadtxt(path, ndmin=2, skiprows=1)
     if table.shape[1] != len(names) + 1 or table.shape[0] < 2:
         raise MeasureError(f"{path}: expected {len(names) + 1} columns and two rows or more, found {table.shape}")
     columns = {"time": table[:, 0]}
     columns.update({name: table[:, number + 1] for number, name in enumerate(names)})
     return columns
+
+
+def elapsed_seconds(log_path):
+    """ngspice's 'Total elapsed time' from a run log (the last one, written by `rusage elapsed`)."""
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{log_path}: {error}") from None
+    found = re.findall(r"Total elapsed time \(seconds\) = ([-+\d.eE]+)", text)
+    if not found:
+        raise MeasureError(f"{log_path}: no elapsed time; the deck must end with 'rusage elapsed'")
+    return float(found[-1])

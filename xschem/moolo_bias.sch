@@ -4,133 +4,160 @@ K {}
 V {}
 S {}
 E {}
-T {moolo_bias: VB replica and detector bias on VDDC} 0 -560 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDDC}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=NBIAS}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=EN_CORE}
-C {ipin.sym} -400 -240 0 0 {name=p5 lab=VB_FAST}
-C {opin.sym} -400 -200 0 0 {name=p6 lab=VB}
-C {opin.sym} -400 -160 0 0 {name=p7 lab=NDET}
-T {enable buffers} -200 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -400 0 0 {name=MENP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -220 -400 0 0 {name=l1 lab=EN_CORE}
-C {lab_pin.sym} -180 -430 0 0 {name=l2 lab=VDDC}
-C {lab_pin.sym} -180 -400 0 0 {name=l3 lab=VDDC}
-C {lab_pin.sym} -180 -370 0 0 {name=l4 lab=ENB}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MENN1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -220 -300 0 0 {name=l5 lab=EN_CORE}
-C {lab_pin.sym} -180 -330 0 0 {name=l6 lab=ENB}
-C {lab_pin.sym} -180 -300 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} -180 -270 0 0 {name=l8 lab=VSS}
-T {VDDL-level input, so a strong pull-down} -160 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -50 -400 0 0 {name=MENP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -70 -400 0 0 {name=l9 lab=ENB}
-C {lab_pin.sym} -30 -430 0 0 {name=l10 lab=VDDC}
-C {lab_pin.sym} -30 -400 0 0 {name=l11 lab=VDDC}
-C {lab_pin.sym} -30 -370 0 0 {name=l12 lab=EN}
-C {sky130_fd_pr/nfet_01v8.sym} -50 -300 0 0 {name=MENN2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -70 -300 0 0 {name=l13 lab=ENB}
-C {lab_pin.sym} -30 -330 0 0 {name=l14 lab=EN}
-C {lab_pin.sym} -30 -300 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} -30 -270 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MFSP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 -400 0 0 {name=l17 lab=VB_FAST}
-C {lab_pin.sym} 120 -430 0 0 {name=l18 lab=VDDC}
-C {lab_pin.sym} 120 -400 0 0 {name=l19 lab=VDDC}
-C {lab_pin.sym} 120 -370 0 0 {name=l20 lab=FASTB}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MFSN1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 -300 0 0 {name=l21 lab=VB_FAST}
-C {lab_pin.sym} 120 -330 0 0 {name=l22 lab=FASTB}
-C {lab_pin.sym} 120 -300 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 120 -270 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -400 0 0 {name=MFSP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 230 -400 0 0 {name=l25 lab=FASTB}
-C {lab_pin.sym} 270 -430 0 0 {name=l26 lab=VDDC}
-C {lab_pin.sym} 270 -400 0 0 {name=l27 lab=VDDC}
-C {lab_pin.sym} 270 -370 0 0 {name=l28 lab=FAST}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -300 0 0 {name=MFSN2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 230 -300 0 0 {name=l29 lab=FASTB}
-C {lab_pin.sym} 270 -330 0 0 {name=l30 lab=FAST}
-C {lab_pin.sym} 270 -300 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 270 -270 0 0 {name=l32 lab=VSS}
-T {IBIAS copy, same device as the LDO input diode} -200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 0 0 0 {name=MCOPY W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -220 0 0 0 {name=l33 lab=NBIAS}
-C {lab_pin.sym} -180 -30 0 0 {name=l34 lab=PDIODE}
-C {lab_pin.sym} -180 0 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} -180 30 0 0 {name=l36 lab=CSW}
-C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MCSW W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -220 100 0 0 {name=l37 lab=EN}
-C {lab_pin.sym} -180 70 0 0 {name=l38 lab=CSW}
-C {lab_pin.sym} -180 100 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} -180 130 0 0 {name=l40 lab=VSS}
-T {wide, so its drop is a few mV} -160 120 0 0 0.2 0.2 {}
-T {PMOS mirror, 10 uA unit} -50 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -50 0 0 0 {name=MPD W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -70 0 0 0 {name=l41 lab=PDIODE}
-C {lab_pin.sym} -30 -30 0 0 {name=l42 lab=VDDC}
-C {lab_pin.sym} -30 0 0 0 {name=l43 lab=VDDC}
-C {lab_pin.sym} -30 30 0 0 {name=l44 lab=PDIODE}
-T {long L for matching and output resistance} -10 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MPOFF W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 0 0 0 {name=l45 lab=EN}
-C {lab_pin.sym} 120 -30 0 0 {name=l46 lab=VDDC}
-C {lab_pin.sym} 120 0 0 0 {name=l47 lab=VDDC}
-C {lab_pin.sym} 120 30 0 0 {name=l48 lab=PDIODE}
-C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=MPREP W=4 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 230 0 0 0 {name=l49 lab=PDIODE}
-C {lab_pin.sym} 270 -30 0 0 {name=l50 lab=VDDC}
-C {lab_pin.sym} 270 0 0 0 {name=l51 lab=VDDC}
-C {lab_pin.sym} 270 30 0 0 {name=l52 lab=VBR}
-T {4 units, 40 uA into the replica} 290 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPDET W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 0 0 0 {name=l53 lab=PDIODE}
-C {lab_pin.sym} 420 -30 0 0 {name=l54 lab=VDDC}
-C {lab_pin.sym} 420 0 0 0 {name=l55 lab=VDDC}
-C {lab_pin.sym} 420 30 0 0 {name=l56 lab=NDET}
-T {VB replica of the VCO pair} 250 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=MREP W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 230 200 0 0 {name=l57 lab=VBR}
-C {lab_pin.sym} 270 170 0 0 {name=l58 lab=VBR}
-C {lab_pin.sym} 270 200 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 270 230 0 0 {name=l60 lab=VSS}
-T {one finger of the pair at its current density} 290 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 320 0 0 {name=MREPOFF W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 230 320 0 0 {name=l61 lab=ENB}
-C {lab_pin.sym} 270 290 0 0 {name=l62 lab=VBR}
-C {lab_pin.sym} 270 320 0 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 270 350 0 0 {name=l64 lab=VSS}
-T {detector bias diode, 10 uA} 400 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MDET W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 200 0 0 {name=l65 lab=NDET}
-C {lab_pin.sym} 420 170 0 0 {name=l66 lab=NDET}
-C {lab_pin.sym} 420 200 0 0 {name=l67 lab=VSS}
-C {lab_pin.sym} 420 230 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=MDETOFF W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 320 0 0 {name=l69 lab=ENB}
-C {lab_pin.sym} 420 290 0 0 {name=l70 lab=NDET}
-C {lab_pin.sym} 420 320 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 420 350 0 0 {name=l72 lab=VSS}
-T {VB filter, under 100 kHz at the low corner} 600 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RF W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l73 lab=VBR}
-C {lab_pin.sym} 600 30 0 0 {name=l74 lab=VB}
-C {lab_pin.sym} 580 0 0 0 {name=l75 lab=VSS}
-T {700 kohm} 620 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 0 0 0 {name=CF W=32 L=32 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 750 -30 0 0 {name=l76 lab=VB}
-C {lab_pin.sym} 750 30 0 0 {name=l77 lab=VSS}
-T {4 pF, also the primaries' common-mode return} 770 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MFAST W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 200 0 0 {name=l78 lab=FAST}
-C {lab_pin.sym} 620 170 0 0 {name=l79 lab=VBR}
-C {lab_pin.sym} 620 200 0 0 {name=l80 lab=VSS}
-C {lab_pin.sym} 620 230 0 0 {name=l81 lab=VB}
-T {shorts the filter for the first two cycles} 640 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=MVBOFF W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 730 200 0 0 {name=l82 lab=ENB}
-C {lab_pin.sym} 770 170 0 0 {name=l83 lab=VB}
-C {lab_pin.sym} 770 200 0 0 {name=l84 lab=VSS}
-C {lab_pin.sym} 770 230 0 0 {name=l85 lab=VSS}
-T {holds VB at 0 V while the core is off} 790 220 0 0 0.2 0.2 {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=VDDC}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=NBIAS}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=EN_CORE}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=VB_FAST}
+C {opin.sym} -400 200 0 0 {name=p6 lab=VB}
+C {opin.sym} -400 240 0 0 {name=p7 lab=NDET}
+T {enable buffers} 0 -200 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MENP1 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDDC}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=EN_CORE}
+C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=ENB}
+C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VDDC}
+T {VDDL inputs on 5 V devices: VDDL reaches the 1.8 V rating} 40 -60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MENN1 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=ENB}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=EN_CORE}
+C {lab_pin.sym} 20 30 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MENP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 0 {name=l9 lab=VDDC}
+C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=ENB}
+C {lab_pin.sym} 220 -70 0 0 {name=l11 lab=EN}
+C {lab_pin.sym} 220 -100 0 0 {name=l12 lab=VDDC}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MENN2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=EN}
+C {lab_pin.sym} 180 0 0 0 {name=l14 lab=ENB}
+C {lab_pin.sym} 220 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 220 0 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -100 0 0 {name=MFSP1 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 0 {name=l17 lab=VDDC}
+C {lab_pin.sym} 380 -100 0 0 {name=l18 lab=VB_FAST}
+C {lab_pin.sym} 420 -70 0 0 {name=l19 lab=FASTB}
+C {lab_pin.sym} 420 -100 0 0 {name=l20 lab=VDDC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MFSN1 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l21 lab=FASTB}
+C {lab_pin.sym} 380 0 0 0 {name=l22 lab=VB_FAST}
+C {lab_pin.sym} 420 30 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MFSP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 0 {name=l25 lab=VDDC}
+C {lab_pin.sym} 580 -100 0 0 {name=l26 lab=FASTB}
+C {lab_pin.sym} 620 -70 0 0 {name=l27 lab=FAST}
+C {lab_pin.sym} 620 -100 0 0 {name=l28 lab=VDDC}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MFSN2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l29 lab=FAST}
+C {lab_pin.sym} 580 0 0 0 {name=l30 lab=FASTB}
+C {lab_pin.sym} 620 30 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l32 lab=VSS}
+T {stack replica: load units, a latch device and a pair finger in series} 0 200 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=MRON W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 320 0 0 {name=l33 lab=VDDC}
+C {lab_pin.sym} -20 350 0 0 {name=l34 lab=ENB}
+C {lab_pin.sym} 20 380 0 0 {name=l35 lab=RTOP}
+C {lab_pin.sym} 20 350 0 0 {name=l36 lab=VDDC}
+T {header, off with the core} 40 390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 200 350 0 0 {name=RR1 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 320 0 0 {name=l37 lab=RTOP}
+C {lab_pin.sym} 200 380 0 0 {name=l38 lab=R1}
+C {lab_pin.sym} 180 350 0 0 {name=l39 lab=VSS}
+T {R_L units, so VB follows the loads and VDDC} 240 390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 300 350 0 0 {name=RR2 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 320 0 0 {name=l40 lab=R1}
+C {lab_pin.sym} 300 380 0 0 {name=l41 lab=R2}
+C {lab_pin.sym} 280 350 0 0 {name=l42 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 350 0 0 {name=RR3 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 320 0 0 {name=l43 lab=R2}
+C {lab_pin.sym} 400 380 0 0 {name=l44 lab=R3}
+C {lab_pin.sym} 380 350 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 500 350 0 0 {name=RR4 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 500 320 0 0 {name=l46 lab=R3}
+C {lab_pin.sym} 500 380 0 0 {name=l47 lab=R4}
+C {lab_pin.sym} 480 350 0 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=RR5 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 320 0 0 {name=l49 lab=R4}
+C {lab_pin.sym} 600 380 0 0 {name=l50 lab=R5}
+C {lab_pin.sym} 580 350 0 0 {name=l51 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 350 0 0 {name=RR6 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 320 0 0 {name=l52 lab=R5}
+C {lab_pin.sym} 700 380 0 0 {name=l53 lab=LR}
+C {lab_pin.sym} 680 350 0 0 {name=l54 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 550 0 0 {name=MLR W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 520 0 0 {name=l55 lab=LR}
+C {lab_pin.sym} -20 550 0 0 {name=l56 lab=LR}
+C {lab_pin.sym} 20 580 0 0 {name=l57 lab=VBR}
+C {lab_pin.sym} 20 550 0 0 {name=l58 lab=VSS}
+T {latch device, as in the divider} 40 590 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 550 0 0 {name=MPR W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 520 0 0 {name=l59 lab=VBR}
+C {lab_pin.sym} 180 550 0 0 {name=l60 lab=VBR}
+C {lab_pin.sym} 220 580 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 220 550 0 0 {name=l62 lab=VSS}
+T {pair device at 2.5x its finger density, VB above the start threshold} 240 590 0 0 0.18 0.18 {}
+T {VB filter and fast start} 0 750 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 850 0 0 {name=RF W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 820 0 0 {name=l63 lab=VBR}
+C {lab_pin.sym} 0 880 0 0 {name=l64 lab=VB}
+C {lab_pin.sym} -20 850 0 0 {name=l65 lab=VSS}
+T {700 kohm, 57 kHz with CF} 40 890 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 850 0 0 {name=CF1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 820 0 0 {name=l66 lab=VB}
+C {lab_pin.sym} 200 880 0 0 {name=l67 lab=VSS}
+T {4 pF in two, also the primaries common-mode return} 240 890 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 850 0 0 {name=CF2 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 400 820 0 0 {name=l68 lab=VB}
+C {lab_pin.sym} 400 880 0 0 {name=l69 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 850 0 0 {name=MFAST W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 820 0 0 {name=l70 lab=VBR}
+C {lab_pin.sym} 580 850 0 0 {name=l71 lab=FAST}
+C {lab_pin.sym} 620 880 0 0 {name=l72 lab=VB}
+C {lab_pin.sym} 620 850 0 0 {name=l73 lab=VSS}
+T {shorts the filter while VB_FAST} 640 890 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 850 0 0 {name=MVBOFF W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 820 0 0 {name=l74 lab=VB}
+C {lab_pin.sym} 780 850 0 0 {name=l75 lab=ENB}
+C {lab_pin.sym} 820 880 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 820 850 0 0 {name=l77 lab=VSS}
+T {holds VB at 0 V while the core is off} 840 890 0 0 0.18 0.18 {}
+T {IBIAS copy for the detector} 0 1700 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1850 0 0 {name=MCOPY W=5 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1820 0 0 {name=l78 lab=PDIODE}
+C {lab_pin.sym} -20 1850 0 0 {name=l79 lab=NBIAS}
+C {lab_pin.sym} 20 1880 0 0 {name=l80 lab=CSW}
+C {lab_pin.sym} 20 1850 0 0 {name=l81 lab=VSS}
+T {unit of the LDO input diode} 40 1890 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1850 0 0 {name=MCSW W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1820 0 0 {name=l82 lab=CSW}
+C {lab_pin.sym} 180 1850 0 0 {name=l83 lab=EN}
+C {lab_pin.sym} 220 1880 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 220 1850 0 0 {name=l85 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1850 0 0 {name=MPD W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1820 0 0 {name=l86 lab=VDDC}
+C {lab_pin.sym} 380 1850 0 0 {name=l87 lab=PDIODE}
+C {lab_pin.sym} 420 1880 0 0 {name=l88 lab=PDIODE}
+C {lab_pin.sym} 420 1850 0 0 {name=l89 lab=VDDC}
+T {10 uA p unit} 440 1890 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1850 0 0 {name=MPOFF W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1820 0 0 {name=l90 lab=VDDC}
+C {lab_pin.sym} 580 1850 0 0 {name=l91 lab=EN}
+C {lab_pin.sym} 620 1880 0 0 {name=l92 lab=PDIODE}
+C {lab_pin.sym} 620 1850 0 0 {name=l93 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1850 0 0 {name=MPDET W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1820 0 0 {name=l94 lab=VDDC}
+C {lab_pin.sym} 780 1850 0 0 {name=l95 lab=PDIODE}
+C {lab_pin.sym} 820 1880 0 0 {name=l96 lab=NDET}
+C {lab_pin.sym} 820 1850 0 0 {name=l97 lab=VDDC}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1850 0 0 {name=MDET W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1820 0 0 {name=l98 lab=NDET}
+C {lab_pin.sym} 980 1850 0 0 {name=l99 lab=NDET}
+C {lab_pin.sym} 1020 1880 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 1020 1850 0 0 {name=l101 lab=VSS}
+T {detector bias diode} 1040 1890 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1850 0 0 {name=MDETOFF W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1820 0 0 {name=l102 lab=NDET}
+C {lab_pin.sym} 1180 1850 0 0 {name=l103 lab=ENB}
+C {lab_pin.sym} 1220 1880 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 1220 1850 0 0 {name=l105 lab=VSS}

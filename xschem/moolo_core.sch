@@ -159,12 +159,12 @@ C {lab_pin.sym} 1040 970 0 0 {name=l90 lab=NVB3}
 C {lab_pin.sym} 1040 1030 0 0 {name=l91 lab=VV3}
 C {lab_pin.sym} 1020 1000 0 0 {name=l92 lab=VSS}
 T {bias ladder for the varactors and the bank's off state} 1400 400 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=RD1 W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=RD1 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l93 lab=VDDC}
 C {lab_pin.sym} 1400 630 0 0 {name=l94 lab=VV3}
 C {lab_pin.sym} 1380 600 0 0 {name=l95 lab=VSS}
-T {about 20 uA, taps at 1.65, 1.15, 0.65 V} 1440 640 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 600 0 0 {name=RD2 W=0.35 L=23 model=res_high_po spiceprefix=X mult=1}
+T {about 20 uA, taps at 1.5, 1.15, 0.65 V; the top tap plus the tank swing stays under the varactor rating} 1440 640 0 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 600 0 0 {name=RD2 W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 570 0 0 {name=l96 lab=VV3}
 C {lab_pin.sym} 1560 630 0 0 {name=l97 lab=VV2}
 C {lab_pin.sym} 1540 600 0 0 {name=l98 lab=VSS}
@@ -221,13 +221,13 @@ C {lab_pin.sym} 1220 1530 0 0 {name=l131 lab=XB0}
 C {lab_pin.sym} 1180 1500 0 0 {name=l132 lab=SW0}
 C {lab_pin.sym} 1220 1470 0 0 {name=l133 lab=VV2}
 C {lab_pin.sym} 1220 1500 0 0 {name=l134 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1400 0 0 {name=MI1P0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1400 0 0 {name=MI1P0 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 1430 0 0 {name=l135 lab=NB0}
 C {lab_pin.sym} 1380 1400 0 0 {name=l136 lab=CODE0}
 C {lab_pin.sym} 1420 1370 0 0 {name=l137 lab=VDDC}
 C {lab_pin.sym} 1420 1400 0 0 {name=l138 lab=VDDC}
-T {drivers on VDDC, input from VDDL logic} 1440 1440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=MI1N0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drivers on VDDC; the VDDL input lands on 5 V devices, since VDDL reaches the 1.8 V rating} 1440 1440 0 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1600 0 0 {name=MI1N0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 1570 0 0 {name=l139 lab=NB0}
 C {lab_pin.sym} 1380 1600 0 0 {name=l140 lab=CODE0}
 C {lab_pin.sym} 1420 1630 0 0 {name=l141 lab=VSS}
@@ -273,12 +273,12 @@ C {lab_pin.sym} 1220 2030 0 0 {name=l171 lab=XB1}
 C {lab_pin.sym} 1180 2000 0 0 {name=l172 lab=SW1}
 C {lab_pin.sym} 1220 1970 0 0 {name=l173 lab=VV2}
 C {lab_pin.sym} 1220 2000 0 0 {name=l174 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1900 0 0 {name=MI1P1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1900 0 0 {name=MI1P1 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 1930 0 0 {name=l175 lab=NB1}
 C {lab_pin.sym} 1380 1900 0 0 {name=l176 lab=CODE1}
 C {lab_pin.sym} 1420 1870 0 0 {name=l177 lab=VDDC}
 C {lab_pin.sym} 1420 1900 0 0 {name=l178 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2100 0 0 {name=MI1N1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 2100 0 0 {name=MI1N1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 2070 0 0 {name=l179 lab=NB1}
 C {lab_pin.sym} 1380 2100 0 0 {name=l180 lab=CODE1}
 C {lab_pin.sym} 1420 2130 0 0 {name=l181 lab=VSS}
@@ -324,12 +324,12 @@ C {lab_pin.sym} 1220 2530 0 0 {name=l211 lab=XB2}
 C {lab_pin.sym} 1180 2500 0 0 {name=l212 lab=SW2}
 C {lab_pin.sym} 1220 2470 0 0 {name=l213 lab=VV2}
 C {lab_pin.sym} 1220 2500 0 0 {name=l214 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2400 0 0 {name=MI1P2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2400 0 0 {name=MI1P2 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 2430 0 0 {name=l215 lab=NB2}
 C {lab_pin.sym} 1380 2400 0 0 {name=l216 lab=CODE2}
 C {lab_pin.sym} 1420 2370 0 0 {name=l217 lab=VDDC}
 C {lab_pin.sym} 1420 2400 0 0 {name=l218 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2600 0 0 {name=MI1N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 2600 0 0 {name=MI1N2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 2570 0 0 {name=l219 lab=NB2}
 C {lab_pin.sym} 1380 2600 0 0 {name=l220 lab=CODE2}
 C {lab_pin.sym} 1420 2630 0 0 {name=l221 lab=VSS}
@@ -375,12 +375,12 @@ C {lab_pin.sym} 1220 3030 0 0 {name=l251 lab=XB3}
 C {lab_pin.sym} 1180 3000 0 0 {name=l252 lab=SW3}
 C {lab_pin.sym} 1220 2970 0 0 {name=l253 lab=VV2}
 C {lab_pin.sym} 1220 3000 0 0 {name=l254 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2900 0 0 {name=MI1P3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2900 0 0 {name=MI1P3 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 2930 0 0 {name=l255 lab=NB3}
 C {lab_pin.sym} 1380 2900 0 0 {name=l256 lab=CODE3}
 C {lab_pin.sym} 1420 2870 0 0 {name=l257 lab=VDDC}
 C {lab_pin.sym} 1420 2900 0 0 {name=l258 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 3100 0 0 {name=MI1N3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3100 0 0 {name=MI1N3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 3070 0 0 {name=l259 lab=NB3}
 C {lab_pin.sym} 1380 3100 0 0 {name=l260 lab=CODE3}
 C {lab_pin.sym} 1420 3130 0 0 {name=l261 lab=VSS}
@@ -426,12 +426,12 @@ C {lab_pin.sym} 1220 3530 0 0 {name=l291 lab=XB4}
 C {lab_pin.sym} 1180 3500 0 0 {name=l292 lab=SW4}
 C {lab_pin.sym} 1220 3470 0 0 {name=l293 lab=VV2}
 C {lab_pin.sym} 1220 3500 0 0 {name=l294 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 3400 0 0 {name=MI1P4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 3400 0 0 {name=MI1P4 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 3430 0 0 {name=l295 lab=NB4}
 C {lab_pin.sym} 1380 3400 0 0 {name=l296 lab=CODE4}
 C {lab_pin.sym} 1420 3370 0 0 {name=l297 lab=VDDC}
 C {lab_pin.sym} 1420 3400 0 0 {name=l298 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 3600 0 0 {name=MI1N4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3600 0 0 {name=MI1N4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 3570 0 0 {name=l299 lab=NB4}
 C {lab_pin.sym} 1380 3600 0 0 {name=l300 lab=CODE4}
 C {lab_pin.sym} 1420 3630 0 0 {name=l301 lab=VSS}
@@ -477,12 +477,12 @@ C {lab_pin.sym} 1220 4030 0 0 {name=l331 lab=XB5}
 C {lab_pin.sym} 1180 4000 0 0 {name=l332 lab=SW5}
 C {lab_pin.sym} 1220 3970 0 0 {name=l333 lab=VV2}
 C {lab_pin.sym} 1220 4000 0 0 {name=l334 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 3900 0 0 {name=MI1P5 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 3900 0 0 {name=MI1P5 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 3930 0 0 {name=l335 lab=NB5}
 C {lab_pin.sym} 1380 3900 0 0 {name=l336 lab=CODE5}
 C {lab_pin.sym} 1420 3870 0 0 {name=l337 lab=VDDC}
 C {lab_pin.sym} 1420 3900 0 0 {name=l338 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 4100 0 0 {name=MI1N5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 4100 0 0 {name=MI1N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 4070 0 0 {name=l339 lab=NB5}
 C {lab_pin.sym} 1380 4100 0 0 {name=l340 lab=CODE5}
 C {lab_pin.sym} 1420 4130 0 0 {name=l341 lab=VSS}
@@ -528,12 +528,12 @@ C {lab_pin.sym} 1220 4530 0 0 {name=l371 lab=XB6}
 C {lab_pin.sym} 1180 4500 0 0 {name=l372 lab=SW6}
 C {lab_pin.sym} 1220 4470 0 0 {name=l373 lab=VV2}
 C {lab_pin.sym} 1220 4500 0 0 {name=l374 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 4400 0 0 {name=MI1P6 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 4400 0 0 {name=MI1P6 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 4430 0 0 {name=l375 lab=NB6}
 C {lab_pin.sym} 1380 4400 0 0 {name=l376 lab=CODE6}
 C {lab_pin.sym} 1420 4370 0 0 {name=l377 lab=VDDC}
 C {lab_pin.sym} 1420 4400 0 0 {name=l378 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 4600 0 0 {name=MI1N6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 4600 0 0 {name=MI1N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 4570 0 0 {name=l379 lab=NB6}
 C {lab_pin.sym} 1380 4600 0 0 {name=l380 lab=CODE6}
 C {lab_pin.sym} 1420 4630 0 0 {name=l381 lab=VSS}
@@ -579,12 +579,12 @@ C {lab_pin.sym} 1220 5030 0 0 {name=l411 lab=XB7}
 C {lab_pin.sym} 1180 5000 0 0 {name=l412 lab=SW7}
 C {lab_pin.sym} 1220 4970 0 0 {name=l413 lab=VV2}
 C {lab_pin.sym} 1220 5000 0 0 {name=l414 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 4900 0 0 {name=MI1P7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 4900 0 0 {name=MI1P7 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 4930 0 0 {name=l415 lab=NB7}
 C {lab_pin.sym} 1380 4900 0 0 {name=l416 lab=CODE7}
 C {lab_pin.sym} 1420 4870 0 0 {name=l417 lab=VDDC}
 C {lab_pin.sym} 1420 4900 0 0 {name=l418 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 5100 0 0 {name=MI1N7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 5100 0 0 {name=MI1N7 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 5070 0 0 {name=l419 lab=NB7}
 C {lab_pin.sym} 1380 5100 0 0 {name=l420 lab=CODE7}
 C {lab_pin.sym} 1420 5130 0 0 {name=l421 lab=VSS}
@@ -599,11 +599,11 @@ C {lab_pin.sym} 1620 5070 0 0 {name=l427 lab=SW7}
 C {lab_pin.sym} 1580 5100 0 0 {name=l428 lab=NB7}
 C {lab_pin.sym} 1620 5130 0 0 {name=l429 lab=VSS}
 C {lab_pin.sym} 1620 5100 0 0 {name=l430 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5400 0 0 {name=CFG1 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5400 0 0 {name=CFG1 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 5370 0 0 {name=ltCFG1 lab=G1}
 C {lab_pin.sym} 0 5430 0 0 {name=lbCFG1 lab=VSS}
 T {fixed tank trim: code 128 lands at 3.15 GHz} 40 5440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 5400 0 0 {name=CFG2 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 5400 0 0 {name=CFG2 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 5370 0 0 {name=ltCFG2 lab=G2}
 C {lab_pin.sym} 400 5430 0 0 {name=lbCFG2 lab=VSS}
 T {fixed tank trim: code 128 lands at 3.15 GHz} 440 5440 0 0 0 0.18 0.18 {}

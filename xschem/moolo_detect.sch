@@ -14,13 +14,13 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=G2}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=NDET}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=AMP_OK}
 T {enable} 0 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPEN1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MPEN1 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VDDC}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=ENB}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDDC}
-T {EN is VDDL-level, a small VDDC inverter re-levels it} 40 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MNEN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {EN is VDDL-level, re-levelled by 5 V devices, since VDDL reaches the 1.8 V rating} 40 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MNEN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=VSS}
@@ -217,34 +217,34 @@ C {lab_pin.sym} 1270 370 0 0 {name=l141 lab=CMP}
 C {lab_pin.sym} 1230 400 0 0 {name=l142 lab=O2}
 C {lab_pin.sym} 1270 430 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 1270 400 0 0 {name=l144 lab=VSS}
-T {VDDL output} 0 650 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MOA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {VDDL output on 5 V devices} 0 650 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 750 0 0 {name=MOA W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 720 0 0 {name=l145 lab=VDDL}
 C {lab_pin.sym} -20 750 0 0 {name=l146 lab=EN}
 C {lab_pin.sym} 20 780 0 0 {name=l147 lab=NOK}
 C {lab_pin.sym} 20 750 0 0 {name=l148 lab=VDDL}
 T {EN alone holds AMP_OK low, even with VDDC at 0 V} 40 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 150 750 0 0 {name=MOB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 150 750 0 0 {name=MOB W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 170 720 0 0 {name=l149 lab=VDDL}
 C {lab_pin.sym} 130 750 0 0 {name=l150 lab=CMP}
 C {lab_pin.sym} 170 780 0 0 {name=l151 lab=NOK}
 C {lab_pin.sym} 170 750 0 0 {name=l152 lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MOC W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 850 0 0 {name=MOC W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 820 0 0 {name=l153 lab=NOK}
 C {lab_pin.sym} -20 850 0 0 {name=l154 lab=CMP}
 C {lab_pin.sym} 20 880 0 0 {name=l155 lab=NX}
 C {lab_pin.sym} 20 850 0 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 950 0 0 {name=MOD W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 950 0 0 {name=MOD W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 920 0 0 {name=l157 lab=NX}
 C {lab_pin.sym} -20 950 0 0 {name=l158 lab=EN}
 C {lab_pin.sym} 20 980 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 20 950 0 0 {name=l160 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 750 0 0 {name=MPOUT W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 750 0 0 {name=MPOUT W=1.68 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 720 0 0 {name=l161 lab=VDDL}
 C {lab_pin.sym} 280 750 0 0 {name=l162 lab=NOK}
 C {lab_pin.sym} 320 780 0 0 {name=l163 lab=AMP_OK}
 C {lab_pin.sym} 320 750 0 0 {name=l164 lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 300 850 0 0 {name=MNOUT W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 850 0 0 {name=MNOUT W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 820 0 0 {name=l165 lab=AMP_OK}
 C {lab_pin.sym} 280 850 0 0 {name=l166 lab=NOK}
 C {lab_pin.sym} 320 880 0 0 {name=l167 lab=VSS}
