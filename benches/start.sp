@@ -52,7 +52,7 @@ save v(g1) v(g2) v(ip) v(in) v(vb) v(en) i(vvddc)
 tran 5p $&tstop 0 10p
 set wr_singlescale
 wrdata start.txt v(g1) v(g2) v(ip) v(in) v(vb) v(en) i(vvddc)
-rusage elapsed
+rusage
 .endc
 
 .end

@@ -77,7 +77,7 @@ foreach name c0_v0 c0_v18 c127_v0 c127_v18 c128_v0 c128_v18 c255_v0 c255_v18 c12
   destroy tran1
   let k = k + 1
 end
-rusage elapsed
+rusage
 .endc
 
 .end

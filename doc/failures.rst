@@ -3,6 +3,44 @@ Design failures
 
 Each entry: what failed, its cause, its fix.
 
+Tank dies once VB settles (review finding L9)
+  With VB at the value its replica settles to, the pair asked for more current than the divider's
+  load resistors could pass. The latch outputs sat near 1.02 V, the drains near 0.05 V, the pair was
+  in triode and the tank stopped, while the divider free-ran at 1.5 to 2.5 GHz. Cause: VB came from a
+  replica of the pair alone, so nothing in it knew the stack's headroom, and the plain 1.8 V latch
+  devices took 0.9 V of gate drive at the tails. Fix: VB now comes from a replica of one side of the
+  stack in series (load units, a latch device, a pair finger), so the pair's drain sits near its gate
+  voltage at every corner; the latch devices are lvt, which gives the tails about 0.2 V more room.
+  The core then oscillated and divided at codes 0, 127, 128 and 255, VCTRL 0 and 1.8 V, at all five
+  corners (tune bench, `signoff sim` at each corner).
+
+Common-mode loop on VB relaxes (an attempt at L9, not kept)
+  A loop that moved VB until the latch outputs' common mode met a replica of the target current
+  squegged: the current fell from 5.7 mA to 4.4 mA over 275 ns, the tank collapsed, the current fell
+  to 1.4 mA, VB rose again and the cycle repeated (tt, 500 ns development deck). Cause: the
+  oscillator has hysteresis. With VB forced it starts only above about 0.69 V (tt, code 128) and then
+  draws 4.5 to 5.2 mA; no steady oscillation exists below about 4.4 mA, so a loop that asks for the
+  plan's 3.6 mA pulls the core out of oscillation. Fix: the open-loop stack replica above, which puts
+  VB above the start threshold and lets the oscillation set its own current.
+
+Varactor over its rating
+  The varactor at the top ladder tap reached 2.08 V gate to well at ff_cold (code 0, VCTRL 0 V),
+  104 % of its 2.0 V rating (tune bench). Cause: the tap sat at 0.916 of VDDC and the gate swing
+  adds about 0.43 V. Fix: the tap moved to 1.5 V (ladder 14, 16, 23, 30 um).
+
+VDDL inputs at the 1.8 V devices' rating
+  At ff VDDL is 1.95 V, exactly the 1.8 V devices' rating, and the enable inverters of the VDDC
+  cells read 100.3 to 100.4 % in the tune bench. Cause: a VDDL-level gate over a grounded drain
+  puts the whole of VDDL across the gate oxide, and any ringing goes over. Fix: every receiver of a
+  VDDL signal in moolo_bias, moolo_core (the bank's code drivers) and moolo_detect (its input inverter
+  and its VDDL output stage) is a 5 V device.
+
+Band short at the low end (review finding L10)
+  At ff the lowest LO was 1504 to 1516 MHz against the 1.50 GHz the range must reach, while code 0
+  reached over 1.77 GHz at ss_hot. Fix: the fixed MIM on each gate grew from 11 um to 12 um square;
+  the lowest LO is then 1480 MHz at ff_cold and 1492 MHz at ff_hot, the highest 1778 MHz at ss_hot,
+  and code 128 at VCTRL 0.9 V gives 1563 MHz at tt (tune bench at each corner).
+
 Kit MOS binning at L = 0.15 um
   The core pair (W = 200 um in one device) and the larger bank switches (W = 64 um, 16 fingers)
   stopped ngspice: no model bin above W = 100 um, and a negative Pclm in the bin from 7 to 100 um

@@ -84,12 +84,12 @@ def read_wrdata(path, names):
 
 
 def elapsed_seconds(log_path):
-    """ngspice's 'Total elapsed time' from a run log (the last one, written by `rusage elapsed`)."""
+    """ngspice's 'Total elapsed time' from a run log (the last one, written by `rusage`)."""
     try:
         text = Path(log_path).read_text(errors="replace")
     except OSError as error:
         raise MeasureError(f"{log_path}: {error}") from None
     found = re.findall(r"Total elapsed time \(seconds\) = ([-+\d.eE]+)", text)
     if not found:
-        raise MeasureError(f"{log_path}: no elapsed time; the deck must end with 'rusage elapsed'")
+        raise MeasureError(f"{log_path}: no elapsed time; the deck must end with 'rusage'")
     return float(found[-1])

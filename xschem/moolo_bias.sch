@@ -60,28 +60,28 @@ C {lab_pin.sym} -20 350 0 0 {name=l34 lab=ENB}
 C {lab_pin.sym} 20 380 0 0 {name=l35 lab=RTOP}
 C {lab_pin.sym} 20 350 0 0 {name=l36 lab=VDDC}
 T {header, off with the core} 40 390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 200 350 0 0 {name=RR1 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 350 0 0 {name=RR1 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 320 0 0 {name=l37 lab=RTOP}
 C {lab_pin.sym} 200 380 0 0 {name=l38 lab=R1}
 C {lab_pin.sym} 180 350 0 0 {name=l39 lab=VSS}
 T {R_L units, so VB follows the loads and VDDC} 240 390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 300 350 0 0 {name=RR2 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 350 0 0 {name=RR2 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 320 0 0 {name=l40 lab=R1}
 C {lab_pin.sym} 300 380 0 0 {name=l41 lab=R2}
 C {lab_pin.sym} 280 350 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 350 0 0 {name=RR3 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 350 0 0 {name=RR3 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 320 0 0 {name=l43 lab=R2}
 C {lab_pin.sym} 400 380 0 0 {name=l44 lab=R3}
 C {lab_pin.sym} 380 350 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 500 350 0 0 {name=RR4 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 350 0 0 {name=RR4 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 320 0 0 {name=l46 lab=R3}
 C {lab_pin.sym} 500 380 0 0 {name=l47 lab=R4}
 C {lab_pin.sym} 480 350 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=RR5 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=RR5 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 320 0 0 {name=l49 lab=R4}
 C {lab_pin.sym} 600 380 0 0 {name=l50 lab=R5}
 C {lab_pin.sym} 580 350 0 0 {name=l51 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 350 0 0 {name=RR6 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 350 0 0 {name=RR6 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 320 0 0 {name=l52 lab=R5}
 C {lab_pin.sym} 700 380 0 0 {name=l53 lab=LR}
 C {lab_pin.sym} 680 350 0 0 {name=l54 lab=VSS}

@@ -186,11 +186,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 800 0 0 {name=CD3 W=20 L=20 MF=1 model=ca
 C {lab_pin.sym} 1720 770 0 0 {name=l109 lab=VV1}
 C {lab_pin.sym} 1720 830 0 0 {name=l110 lab=VSS}
 T {capacitor bank: bit k is 2^k unit MIMs on each side} 0 1300 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CBA0 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CBA0 W=1.1 L=1.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l111 lab=G1}
 C {lab_pin.sym} 0 1530 0 0 {name=l112 lab=XA0}
-T {identical 1 um units keep every step monotonic} 40 1540 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=CBB0 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {identical 1.1 um units keep every step monotonic} 40 1540 0 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=CBB0 W=1.1 L=1.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 1470 0 0 {name=l113 lab=G2}
 C {lab_pin.sym} 200 1530 0 0 {name=l114 lab=XB0}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MSW0 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -242,10 +242,10 @@ C {lab_pin.sym} 1620 1570 0 0 {name=l147 lab=SW0}
 C {lab_pin.sym} 1580 1600 0 0 {name=l148 lab=NB0}
 C {lab_pin.sym} 1620 1630 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 1620 1600 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=CBA1 W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=CBA1 W=1.1 L=1.1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=l151 lab=G1}
 C {lab_pin.sym} 0 2030 0 0 {name=l152 lab=XA1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2000 0 0 {name=CBB1 W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2000 0 0 {name=CBB1 W=1.1 L=1.1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 1970 0 0 {name=l153 lab=G2}
 C {lab_pin.sym} 200 2030 0 0 {name=l154 lab=XB1}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=MSW1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -293,10 +293,10 @@ C {lab_pin.sym} 1620 2070 0 0 {name=l187 lab=SW1}
 C {lab_pin.sym} 1580 2100 0 0 {name=l188 lab=NB1}
 C {lab_pin.sym} 1620 2130 0 0 {name=l189 lab=VSS}
 C {lab_pin.sym} 1620 2100 0 0 {name=l190 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2500 0 0 {name=CBA2 W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2500 0 0 {name=CBA2 W=1.1 L=1.1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 2470 0 0 {name=l191 lab=G1}
 C {lab_pin.sym} 0 2530 0 0 {name=l192 lab=XA2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2500 0 0 {name=CBB2 W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2500 0 0 {name=CBB2 W=1.1 L=1.1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 2470 0 0 {name=l193 lab=G2}
 C {lab_pin.sym} 200 2530 0 0 {name=l194 lab=XB2}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=MSW2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -344,10 +344,10 @@ C {lab_pin.sym} 1620 2570 0 0 {name=l227 lab=SW2}
 C {lab_pin.sym} 1580 2600 0 0 {name=l228 lab=NB2}
 C {lab_pin.sym} 1620 2630 0 0 {name=l229 lab=VSS}
 C {lab_pin.sym} 1620 2600 0 0 {name=l230 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3000 0 0 {name=CBA3 W=1 L=1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3000 0 0 {name=CBA3 W=1.1 L=1.1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 2970 0 0 {name=l231 lab=G1}
 C {lab_pin.sym} 0 3030 0 0 {name=l232 lab=XA3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3000 0 0 {name=CBB3 W=1 L=1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3000 0 0 {name=CBB3 W=1.1 L=1.1 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 2970 0 0 {name=l233 lab=G2}
 C {lab_pin.sym} 200 3030 0 0 {name=l234 lab=XB3}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3000 0 0 {name=MSW3 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -395,10 +395,10 @@ C {lab_pin.sym} 1620 3070 0 0 {name=l267 lab=SW3}
 C {lab_pin.sym} 1580 3100 0 0 {name=l268 lab=NB3}
 C {lab_pin.sym} 1620 3130 0 0 {name=l269 lab=VSS}
 C {lab_pin.sym} 1620 3100 0 0 {name=l270 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3500 0 0 {name=CBA4 W=1 L=1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3500 0 0 {name=CBA4 W=1.1 L=1.1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 3470 0 0 {name=l271 lab=G1}
 C {lab_pin.sym} 0 3530 0 0 {name=l272 lab=XA4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3500 0 0 {name=CBB4 W=1 L=1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3500 0 0 {name=CBB4 W=1.1 L=1.1 MF=16 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 3470 0 0 {name=l273 lab=G2}
 C {lab_pin.sym} 200 3530 0 0 {name=l274 lab=XB4}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3500 0 0 {name=MSW4 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -446,10 +446,10 @@ C {lab_pin.sym} 1620 3570 0 0 {name=l307 lab=SW4}
 C {lab_pin.sym} 1580 3600 0 0 {name=l308 lab=NB4}
 C {lab_pin.sym} 1620 3630 0 0 {name=l309 lab=VSS}
 C {lab_pin.sym} 1620 3600 0 0 {name=l310 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4000 0 0 {name=CBA5 W=1 L=1 MF=32 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4000 0 0 {name=CBA5 W=1.1 L=1.1 MF=32 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 3970 0 0 {name=l311 lab=G1}
 C {lab_pin.sym} 0 4030 0 0 {name=l312 lab=XA5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4000 0 0 {name=CBB5 W=1 L=1 MF=32 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4000 0 0 {name=CBB5 W=1.1 L=1.1 MF=32 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 3970 0 0 {name=l313 lab=G2}
 C {lab_pin.sym} 200 4030 0 0 {name=l314 lab=XB5}
 C {sky130_fd_pr/nfet_01v8.sym} 400 4000 0 0 {name=MSW5 W=16 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -497,10 +497,10 @@ C {lab_pin.sym} 1620 4070 0 0 {name=l347 lab=SW5}
 C {lab_pin.sym} 1580 4100 0 0 {name=l348 lab=NB5}
 C {lab_pin.sym} 1620 4130 0 0 {name=l349 lab=VSS}
 C {lab_pin.sym} 1620 4100 0 0 {name=l350 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4500 0 0 {name=CBA6 W=1 L=1 MF=64 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4500 0 0 {name=CBA6 W=1.1 L=1.1 MF=64 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 4470 0 0 {name=l351 lab=G1}
 C {lab_pin.sym} 0 4530 0 0 {name=l352 lab=XA6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4500 0 0 {name=CBB6 W=1 L=1 MF=64 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4500 0 0 {name=CBB6 W=1.1 L=1.1 MF=64 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 4470 0 0 {name=l353 lab=G2}
 C {lab_pin.sym} 200 4530 0 0 {name=l354 lab=XB6}
 C {sky130_fd_pr/nfet_01v8.sym} 400 4500 0 0 {name=MSW6 W=32 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -548,10 +548,10 @@ C {lab_pin.sym} 1620 4570 0 0 {name=l387 lab=SW6}
 C {lab_pin.sym} 1580 4600 0 0 {name=l388 lab=NB6}
 C {lab_pin.sym} 1620 4630 0 0 {name=l389 lab=VSS}
 C {lab_pin.sym} 1620 4600 0 0 {name=l390 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5000 0 0 {name=CBA7 W=1 L=1 MF=128 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5000 0 0 {name=CBA7 W=1.1 L=1.1 MF=128 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 4970 0 0 {name=l391 lab=G1}
 C {lab_pin.sym} 0 5030 0 0 {name=l392 lab=XA7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 5000 0 0 {name=CBB7 W=1 L=1 MF=128 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 5000 0 0 {name=CBB7 W=1.1 L=1.1 MF=128 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 4970 0 0 {name=l393 lab=G2}
 C {lab_pin.sym} 200 5030 0 0 {name=l394 lab=XB7}
 C {sky130_fd_pr/nfet_01v8.sym} 400 5000 0 0 {name=MSW7 W=64 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -599,27 +599,27 @@ C {lab_pin.sym} 1620 5070 0 0 {name=l427 lab=SW7}
 C {lab_pin.sym} 1580 5100 0 0 {name=l428 lab=NB7}
 C {lab_pin.sym} 1620 5130 0 0 {name=l429 lab=VSS}
 C {lab_pin.sym} 1620 5100 0 0 {name=l430 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5400 0 0 {name=CFG1 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5400 0 0 {name=CFG1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 5370 0 0 {name=ltCFG1 lab=G1}
 C {lab_pin.sym} 0 5430 0 0 {name=lbCFG1 lab=VSS}
 T {fixed tank trim: code 128 lands at 3.15 GHz} 40 5440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 5400 0 0 {name=CFG2 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 5400 0 0 {name=CFG2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 5370 0 0 {name=ltCFG2 lab=G2}
 C {lab_pin.sym} 400 5430 0 0 {name=lbCFG2 lab=VSS}
 T {fixed tank trim: code 128 lands at 3.15 GHz} 440 5440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 5400 0 0 {name=CLIP W=6.3 L=6.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 5400 0 0 {name=CLIP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 5370 0 0 {name=ltCLIP lab=IP}
 C {lab_pin.sym} 800 5430 0 0 {name=lbCLIP lab=VSS}
-T {80 fF sets the latch self-oscillation near half the tank frequency, so the divider locks} 840 5440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 5400 0 0 {name=CLIN W=6.3 L=6.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {100 fF sets the latch self-oscillation near half the tank frequency, so the divider locks at ff_hot} 840 5440 0 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 5400 0 0 {name=CLIN W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 5370 0 0 {name=ltCLIN lab=IN}
 C {lab_pin.sym} 1200 5430 0 0 {name=lbCLIN lab=VSS}
-T {80 fF sets the latch self-oscillation near half the tank frequency, so the divider locks} 1240 5440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 5400 0 0 {name=CLQP W=6.3 L=6.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {100 fF sets the latch self-oscillation near half the tank frequency, so the divider locks at ff_hot} 1240 5440 0 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 5400 0 0 {name=CLQP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 5370 0 0 {name=ltCLQP lab=QP}
 C {lab_pin.sym} 1600 5430 0 0 {name=lbCLQP lab=VSS}
-T {80 fF sets the latch self-oscillation near half the tank frequency, so the divider locks} 1640 5440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 5400 0 0 {name=CLQN W=6.3 L=6.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {100 fF sets the latch self-oscillation near half the tank frequency, so the divider locks at ff_hot} 1640 5440 0 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 5400 0 0 {name=CLQN W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2000 5370 0 0 {name=ltCLQN lab=QN}
 C {lab_pin.sym} 2000 5430 0 0 {name=lbCLQN lab=VSS}
-T {80 fF sets the latch self-oscillation near half the tank frequency, so the divider locks} 2040 5440 0 0 0 0.18 0.18 {}
+T {100 fF sets the latch self-oscillation near half the tank frequency, so the divider locks at ff_hot} 2040 5440 0 0 0 0.18 0.18 {}

@@ -37,12 +37,12 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 lab=ON}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TH}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
 T {loads} 0 240 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RL1 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RL1 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 0 {name=l17 lab=VDDC}
 C {lab_pin.sym} 0 430 0 0 {name=l18 lab=OP}
 C {lab_pin.sym} -20 400 0 0 {name=l19 lab=VSS}
 T {about 400 ohm, swing for the buffers} 40 440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RL2 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RL2 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 370 0 0 {name=l20 lab=VDDC}
 C {lab_pin.sym} 200 430 0 0 {name=l21 lab=ON}
 C {lab_pin.sym} 180 400 0 0 {name=l22 lab=VSS}

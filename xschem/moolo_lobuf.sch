@@ -13,13 +13,13 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=INN}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=OUTP}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=OUTN}
 T {enable} 0 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPEN1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MPEN1 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VDDC}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=ENB}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDDC}
-T {EN is VDDL-level, a small VDDC inverter re-levels it} 40 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MNEN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {EN is VDDL-level, re-levelled on 5 V devices, since VDDL reaches the 1.8 V rating} 40 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MNEN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=VSS}
@@ -44,7 +44,7 @@ C {sky130_fd_pr/res_high_po.sym} 500 -400 0 0 {name=RB W=0.35 L=40 model=res_hig
 C {lab_pin.sym} 500 -430 0 0 {name=l21 lab=RBT}
 C {lab_pin.sym} 500 -370 0 0 {name=l22 lab=NB}
 C {lab_pin.sym} 480 -400 0 0 {name=l23 lab=VSS}
-T {about 25 uA, ten copies make the 250 uA tail} 540 -360 0 0 0.2 0.2 {}
+T {about 20 uA, twenty copies make a 0.4 mA tail} 540 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 -400 0 0 {name=MB W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 -430 0 0 {name=l24 lab=NB}
 C {lab_pin.sym} 630 -400 0 0 {name=l25 lab=NB}
@@ -56,30 +56,30 @@ C {lab_pin.sym} 780 -400 0 0 {name=l29 lab=ENB}
 C {lab_pin.sym} 820 -370 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 820 -400 0 0 {name=l31 lab=VSS}
 T {no current while EN is low} 840 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 950 -400 0 0 {name=MT W=1 L=0.5 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 950 -400 0 0 {name=MT W=1 L=0.5 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 970 -430 0 0 {name=l32 lab=TAIL}
 C {lab_pin.sym} 930 -400 0 0 {name=l33 lab=NB}
 C {lab_pin.sym} 970 -370 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 970 -400 0 0 {name=l35 lab=VSS}
 T {tail keeps the common-mode ripple out of the pair} 990 -360 0 0 0.2 0.2 {}
 T {input pair} 0 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=8 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l36 lab=XN}
 C {lab_pin.sym} -20 0 0 0 {name=l37 lab=INP}
 C {lab_pin.sym} 20 30 0 0 {name=l38 lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l39 lab=VSS}
-T {gate area keeps the offset small against the duty limit} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M2 W=8 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {small, so the tail node carries little charge through each crossing} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 0 {name=l40 lab=XP}
 C {lab_pin.sym} 230 0 0 0 {name=l41 lab=INN}
 C {lab_pin.sym} 270 30 0 0 {name=l42 lab=TAIL}
 C {lab_pin.sym} 270 0 0 0 {name=l43 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=RL1 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=RL1 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -180 0 0 {name=l44 lab=VDDC}
 C {lab_pin.sym} 0 -120 0 0 {name=l45 lab=XN}
 C {lab_pin.sym} -20 -150 0 0 {name=l46 lab=VSS}
-T {2.9 kohm, about 0.6 V per side} 40 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 -150 0 0 {name=RL2 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+T {about 1.4 kohm, 0.55 V per side with fast edges} 40 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 250 -150 0 0 {name=RL2 W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 250 -180 0 0 {name=l47 lab=VDDC}
 C {lab_pin.sym} 250 -120 0 0 {name=l48 lab=XP}
 C {lab_pin.sym} 230 -150 0 0 {name=l49 lab=VSS}
@@ -100,28 +100,28 @@ C {sky130_fd_pr/res_high_po.sym} 950 0 0 0 {name=RF2 W=0.35 L=50 model=res_high_
 C {lab_pin.sym} 950 -30 0 0 {name=l57 lab=AN}
 C {lab_pin.sym} 950 30 0 0 {name=l58 lab=GN}
 C {lab_pin.sym} 930 0 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP1P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP1P W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l60 lab=VDDC}
 C {lab_pin.sym} 1080 0 0 0 {name=l61 lab=GP}
 C {lab_pin.sym} 1120 30 0 0 {name=l62 lab=AP}
 C {lab_pin.sym} 1120 0 0 0 {name=l63 lab=VDDC}
-T {gain for a 0.25 V input at ss_cold} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MN1P W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {wide, so fast edges at AP and AN hide the next threshold mismatch} 1140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MN1P W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 0 {name=l64 lab=AP}
 C {lab_pin.sym} 1080 100 0 0 {name=l65 lab=GP}
 C {lab_pin.sym} 1120 130 0 0 {name=l66 lab=FOOT}
 C {lab_pin.sym} 1120 100 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 0 0 0 {name=MP1N W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 0 0 0 {name=MP1N W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 -30 0 0 {name=l68 lab=VDDC}
 C {lab_pin.sym} 1230 0 0 0 {name=l69 lab=GN}
 C {lab_pin.sym} 1270 30 0 0 {name=l70 lab=AN}
 C {lab_pin.sym} 1270 0 0 0 {name=l71 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 100 0 0 {name=MN1N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 100 0 0 {name=MN1N W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 70 0 0 {name=l72 lab=AN}
 C {lab_pin.sym} 1230 100 0 0 {name=l73 lab=GN}
 C {lab_pin.sym} 1270 130 0 0 {name=l74 lab=FOOT}
 C {lab_pin.sym} 1270 100 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MFOOT W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MFOOT W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 0 {name=l76 lab=FOOT}
 C {lab_pin.sym} 1380 100 0 0 {name=l77 lab=ENI}
 C {lab_pin.sym} 1420 130 0 0 {name=l78 lab=VSS}
@@ -133,7 +133,8 @@ C {lab_pin.sym} 20 370 0 0 {name=l80 lab=VDDC}
 C {lab_pin.sym} -20 400 0 0 {name=l81 lab=AP}
 C {lab_pin.sym} 20 430 0 0 {name=l82 lab=BP}
 C {lab_pin.sym} 20 400 0 0 {name=l83 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MN2P W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MN2P W=1.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {N side sets the trip point that centres the duty} 40 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 0 {name=l84 lab=BP}
 C {lab_pin.sym} -20 500 0 0 {name=l85 lab=AP}
 C {lab_pin.sym} 20 530 0 0 {name=l86 lab=VSS}
@@ -143,7 +144,7 @@ C {lab_pin.sym} 170 370 0 0 {name=l88 lab=VDDC}
 C {lab_pin.sym} 130 400 0 0 {name=l89 lab=AN}
 C {lab_pin.sym} 170 430 0 0 {name=l90 lab=BN}
 C {lab_pin.sym} 170 400 0 0 {name=l91 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 150 500 0 0 {name=MN2N W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 500 0 0 {name=MN2N W=1.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 470 0 0 {name=l92 lab=BN}
 C {lab_pin.sym} 130 500 0 0 {name=l93 lab=AN}
 C {lab_pin.sym} 170 530 0 0 {name=l94 lab=VSS}
