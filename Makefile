@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/moolo_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/moolo_seq.sv
 
-.PHONY: all netlists rtl test signoff typical clean
+.PHONY: all netlists rtl saves test signoff typical clean
 
 all: netlists rtl
 
@@ -28,6 +28,10 @@ build/rtl/moolo_seq.vvp: $(RTL)
 build/rtl/moolo_seq_cosim.vvp: $(RTL) benches/common/moolo_seq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# top saves every device net for its stress check; renew the list after a block gains a net
+saves: netlists
+	PYTHONPATH=. python3 benches/common/make_top_saves.py
 
 test: all
 	python3 -m pytest -q tests

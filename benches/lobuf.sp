@@ -4,12 +4,13 @@ moolo lobuf: one CML-to-CMOS buffer at 1.575 GHz with its mixer loads
 
 .param vddc=1.8
 .param period={1/1.57542e9}
-.param swing=0.3
-.param cmdrop=0.25
-.param ripple=0.07
-.param edge=40p
+.param swing=1.2
+.param cmdrop=0.77
+.param ripple=0.16
+.param rsrc=300
+.param edge=100p
 .param start=1n
-.param ripphase={90 - 360*2/period*edge/2}
+.param ripphase={-90 - 720*(start + edge/2)/period}
 .csparam vddc={vddc}
 .csparam period={period}
 .csparam start={start}
@@ -20,13 +21,14 @@ Vvddc vddc 0 {vddc}
 Ven en_src 0 pulse(0 {vddl} 3n 200p 200p 1 2)
 Ren en_src en 50
 
-* latch outputs: edges, common-mode drop and 2f ripple through the load resistance
+* latch outputs: edges, common-mode drop and 2f ripple, lowest at each crossing, through the
+* latch's load resistance
 Vcm cm 0 {vddc-cmdrop}
 Vrip rip cm sin(0 {ripple/2} {2/period} 0 0 {ripphase})
 Vdp srcp rip pulse({-swing/2} {swing/2} {start} {edge} {edge} {period/2-edge} {period})
 Vdn srcn rip pulse({swing/2} {-swing/2} {start} {edge} {edge} {period/2-edge} {period})
-Rsp srcp inp 1.5k
-Rsn srcn inn 1.5k
+Rsp srcp inp {rsrc}
+Rsn srcn inn {rsrc}
 Bdiff diff 0 v=v(inp)-v(inn)
 
 Xbuf vddc 0 en inp inn outp outn moolo_lobuf
@@ -53,9 +55,13 @@ meas tran off_n_max max v(outn) from=0.5n to=$&off_end
 meas tran off_ivddc avg i(vvddc) from=$&start to=$&off_end
 let off_ivddc_ua = -1e6*off_ivddc
 
-* delay from the differential input crossing
-meas tran delay trig v(diff) val=0 rise=1 td=$&t0 targ v(outp) val=$&half rise=1 td=$&t0
-let delay_ps = 1e12*delay
+* delay from the differential input crossing to each output's rising edge
+meas tran in_rise when v(diff)=0 rise=1 td=$&t0
+meas tran in_fall when v(diff)=0 fall=1 td=$&t0
+meas tran outp_rise when v(outp)=$&half rise=1 td=$&in_rise
+meas tran outn_rise when v(outn)=$&half rise=1 td=$&in_fall
+let delay_ps = 1e12*(outp_rise - in_rise)
+let delay_n_ps = 1e12*(outn_rise - in_fall)
 
 * duty over four cycles for each output
 meas tran pr1 when v(outp)=$&half rise=1 td=$&t0
@@ -88,6 +94,7 @@ echo "duty_p_pct = $&duty_p_pct"
 echo "duty_n_pct = $&duty_n_pct"
 echo "swing_pct = $&swing_pct"
 echo "delay_ps = $&delay_ps"
+echo "delay_n_ps = $&delay_n_ps"
 echo "period_ps = $&period_ps"
 echo "ivddc_ma = $&ivddc_ma"
 echo "off_outp_v = $&off_p_max"

@@ -249,3 +249,7 @@ C {lab_pin.sym} 320 820 0 0 {name=l165 lab=AMP_OK}
 C {lab_pin.sym} 280 850 0 0 {name=l166 lab=NOK}
 C {lab_pin.sym} 320 880 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 320 850 0 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -400 0 0 {name=CEB W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -300 -430 0 0 {name=lceb1 lab=ENB}
+C {lab_pin.sym} -300 -370 0 0 {name=lceb2 lab=VSS}
+T {absorbs the feedthrough of the VDDL edge} -260 -360 0 0 0.18 0.18 {}

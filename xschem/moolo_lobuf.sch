@@ -238,3 +238,7 @@ C {lab_pin.sym} 1370 470 0 0 {name=l160 lab=OUTN}
 C {lab_pin.sym} 1330 500 0 0 {name=l161 lab=CN}
 C {lab_pin.sym} 1370 530 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 1370 500 0 0 {name=l163 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -400 0 0 {name=CEB W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -300 -430 0 0 {name=lceb1 lab=ENB}
+C {lab_pin.sym} -300 -370 0 0 {name=lceb2 lab=VSS}
+T {absorbs the feedthrough of the VDDL edge} -260 -360 0 0 0.18 0.18 {}

@@ -10,13 +10,13 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=OUTB}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=VIN}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VDDL}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=INB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDL}
-T {input inverter on VDDL} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input inverter on VDDL, 5 V devices since VDDL reaches the 1.8 V rating} 40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=M2 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=INB}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=VSS}
@@ -43,12 +43,18 @@ C {lab_pin.sym} 2520 -30 0 0 {name=l21 lab=VIN}
 C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=LA}
 C {lab_pin.sym} 2520 30 0 0 {name=l23 lab=LB}
 C {lab_pin.sym} 2520 0 0 0 {name=l24 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=M7 W=0.42 L=40 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=M7 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l25 lab=VIN}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=IN}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=LA}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=VIN}
-T {keeper pulls LA up with VDDL absent} 40 450 0 0 0.2 0.2 {}
+T {keeper pulls LA up with VDDL absent; a single 20 um device, since the models stop at 20 um and a node between two in series floats} 40 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 600 0 0 {name=M13 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 520 570 0 0 {name=l49 lab=LB}
+C {lab_pin.sym} 480 600 0 0 {name=l50 lab=LA}
+C {lab_pin.sym} 520 630 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 520 600 0 0 {name=l52 lab=VSS}
+T {holds LB low while LA is high, so OUTB is defined with VDDL absent} 540 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 400 0 0 {name=M8 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l29 lab=VIN}
 C {lab_pin.sym} 480 400 0 0 {name=l30 lab=LA}

@@ -1,0 +1,132 @@
+"""Quadrature bench: lock check, then phase error and duty of the four LO outputs."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import osc, waves
+from .raw import elapsed_seconds
+from .waves import MeasureError
+
+# wrdata columns of benches/quad.sp, after the time scale
+COLUMNS = {
+    "vddc": "v(vddc)",
+    "vb": "v(vb)",
+    "g1": "v(g1)",
+    "g2": "v(g2)",
+    "lo_ip": "v(lo_ip)",
+    "lo_qp": "v(lo_qp)",
+    "lo_in": "v(lo_in)",
+    "lo_qn": "v(lo_qn)",
+    "ibuf_i": "i(vbuf_i)",
+    "ibuf_q": "i(vbuf_q)",
+    "isup": "i(vsup)",
+}
+
+# firing order with I leading Q
+OUTPUTS = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
+
+# about 30 LO cycles at the end of the run
+WINDOW = 19e-9
+MIN_TANK_V = 0.1
+SETTLED = 0.02
+
+
+def read_table(path):
+    """The bench's wrdata table as {name: array}, or MeasureError if it is missing or garbled.
+
+    The header must name exactly the vectors in COLUMNS, in order, so that a reordered wrdata
+    line cannot swap I and Q unnoticed.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    expected = ["time", *COLUMNS.values()]
+    if header != expected:
+        raise MeasureError(f"{path}: columns {header} are not {expected}")
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != len(expected):
+        raise MeasureError(f"{path}: expected {len(expected)} columns and two rows or more, found {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: NaN or infinite samples")
+    columns = {"time": table[:, 0]}
+    columns.update({name: table[:, number + 1] for number, name in enumerate(COLUMNS)})
+    return columns
+
+
+def measure(table, window=WINDOW):
+    """Figures over the last `window` seconds of the run; MeasureError if the LO is not locked."""
+    t = table["time"]
+    stop = t[-1]
+    start = stop - window
+    if start <= t[0]:
+        raise MeasureError(f"the run lasts {1e9 * (stop - t[0]):.3g} ns, shorter than the {1e9 * window:.3g} ns window")
+
+    # the tank must ring and the LO must be half its frequency
+    lock = osc.tank_lock(t, table["g1"], table["g2"], table["lo_ip"], table["lo_in"], start, stop, MIN_TANK_V)
+
+    # a tank still growing or dying has not settled into its own amplitude
+    tank = table["g1"] - table["g2"]
+    third = window / 3
+    early = waves.amplitude(t, tank, start, start + third)
+    late = waves.amplitude(t, tank, stop - third, stop)
+    if abs(late / early - 1) > SETTLED:
+        raise MeasureError(f"tank amplitude moved from {early:.4g} V to {late:.4g} V over the window: not settled")
+
+    level = 0.5 * waves.average(t, table["vddc"], start, stop)
+    duties, edges = {}, []
+    for name in OUTPUTS:
+        tw, y = waves.window(t, table[name], start, stop)
+        duties[name] = waves.duty(tw, y, level)
+        edges.append(waves.crossings(tw, y, level, rising=True))
+    steps = waves.phase_steps(edges, 1 / lock["f_lo"])
+    errors = [step - 90.0 * (number + 1) for number, step in enumerate(steps)]
+
+    figures = {
+        "phase_err_deg": max(abs(error) for error in errors),
+        "duty_min_pct": min(duties.values()),
+        "duty_max_pct": max(duties.values()),
+    }
+    for name in OUTPUTS:
+        figures[f"duty_{name[3:]}_pct"] = duties[name]
+    for name, step in zip(OUTPUTS[1:], steps):
+        figures[f"step_{name[3:]}_deg"] = step
+    figures.update({
+        "f_lo_mhz": 1e-6 * lock["f_lo"],
+        "tank_amp_v": lock["tank_amplitude"],
+        "vb_v": waves.average(t, table["vb"], start, stop),
+        "vddc_v": 2 * level,
+        "ibuf_i_ma": 1e3 * waves.average(t, table["ibuf_i"], start, stop),
+        "ibuf_q_ma": 1e3 * waves.average(t, table["ibuf_q"], start, stop),
+        "ivddc_ma": -1e3 * waves.average(t, table["isup"], start, stop),
+    })
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures = measure(read_table(Path(folder) / "quad.txt"))
+        figures["elapsed_s"] = elapsed_seconds(Path(folder) / "run.log")
+    except MeasureError as error:
+        print(f"quad: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
