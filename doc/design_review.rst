@@ -60,8 +60,8 @@ Review of the first landing
 ====  ============================================  =============================================================
 Item  Fix in the design                             Test or run
 ====  ============================================  =============================================================
-L1    shifter keeper drawn as series copies of at   every sign-off bench with the LDO (``top``) runs under the
-      most 20 um                                    sign-off model set
+L1    shifter keeper of one 20 um device, within    every sign-off bench with the LDO (``top``) runs under the
+      the model set                                 sign-off model set
 L2    bridges with in_low = in_high                 ``top`` prints LDO_START, REF_FAST and VB_FAST in REFCLK
                                                     cycles and its post fails unless they are 4, 3 and 2
 L3    VREF precharged from its own source           ``benches/ldo.sp`` block bench: VDDC at the end of REF_FAST

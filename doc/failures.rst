@@ -41,6 +41,60 @@ Band short at the low end (review finding L10)
   the lowest LO is then 1480 MHz at ff_cold and 1492 MHz at ff_hot, the highest 1778 MHz at ss_hot,
   and code 128 at VCTRL 0.9 V gives 1563 MHz at tt (tune bench at each corner).
 
+Core current over the active-current limit (review finding L6)
+  With 580 ohm divider loads the whole macro drew 7.63 mA from VIN at tt (top bench). Cause: the
+  oscillation, not VB, sets the stack's current: with VB forced, the core drew 4.5 to 5.2 mA at tt
+  for VB from 0.69 to 0.78 V, and lowering VB by 30 mV stopped the tank from starting at tt.
+  Fix: 725 ohm loads (W = 1.6 um), which limit the stack to about 4.4 mA; 6.87 mA at tt. The cost
+  is quadrature over mismatch (next entry).
+
+Quadrature over mismatch after the load change
+  The 30-sample run gave 2.84 deg worst phase error at tt with 580 ohm loads and 3.72 deg with
+  725 ohm loads, and 7.49 deg at ss_cold (quad bench). Not fixed: it stays in signoff/pending.
+
+Divider free-running at ff_hot, code 255
+  With 1.1 um bank units the tank at ff_hot, code 255, VCTRL 0 V ran at 2.885 GHz and the divider
+  free-ran at 2.41 GHz (tune bench, lock check failed). Cause: at ff_hot the lvt latches'
+  self-oscillation lay too far above half the tank frequency to be pulled in. Fix: 100 fF (7 um MIM)
+  on each latch output, and the fixed gate MIM cut to 10 um to restore the band.
+
+Enable-edge feedthrough above VDDC
+  The bias block's FASTB node rose to 2.05 V (105 %) when VB_FAST switched, and ENB nodes in the
+  buffers read 100.4 % at ss_hot (top bench). Cause: the VDDL edge couples through the 5 V input
+  devices' overlap capacitance into a lightly loaded node. Fix: a 4 um MIM on each such node. The
+  buffers' output stage still reaches 101.3 % at ff_hot at EN_CORE (listed as pending).
+
+Level-shifter keeper node at -13.6 V
+  The two 20 um keeper devices in series left a node with almost no capacitance between them, and
+  at REF_FAST's fall the charge model drove it to -13.6 V for about 8 ns (top bench, 246.7 %
+  stress). Fix: one 20 um keeper; the pull-down still has over 2x drive margin.
+
+Settled operating point overflowing the varactor model
+  The operating point with everything enabled stopped with "out of range for cosh" in the kit's
+  varactor model, from Newton, gmin stepping, source stepping and, after the LDO rework, the
+  pseudo-transient as well. Cause: the first iterations throw the varactor nodes tens of volts off.
+  Fix: meas.top seeds every saved net with a .nodeset taken from the end of the transient, and
+  plain Newton then converges at once.
+
+LDO, from its block bench
+  The 40 um keeper had no model bin (L1); now within 20 um. The separate 6x precharge branch
+  charged VREF to 1.58 V while the filtered path settled at 1.51 V (L3); a buffer now drives the
+  filter from the same source, and only the filter resistor is shorted, by a pfet in its own well
+  with a dummy, because a 5 V nfet switch was weak and injected 3 mV. At wake the IBIAS pin,
+  resting at the generator's compliance, dumped about 1 pC and VDDC overshot to 2.1 to 2.2 V at
+  ff_hot; the input now sees a cascode's 1/gm and the p mirror waits about 20 ns. The amplifier's
+  tail kick moved NBIAS, so the tail has its own diode. The mirror load of 4/2 um sat in triode and
+  the load step dipped VDDC by 60 to 110 mV; a wider load, a 120 uA tail, a 300 um pass device and a
+  1.6 pF Miller capacitor bring the dip to 24 to 33 mV. VREF moved 6 to 10 mV over VIN from DIBL
+  and a cascode in triode; a cascoded buffer and a VSS-referenced cascode bias leave 0.7 to 1.4 mV.
+  Trapezoidal integration rang on the 2 nH feed, so the bench uses Gear.
+
+LO buffer, from the quad bench
+  The first buffer gave 1.4 to 8.7 deg over 30 samples. Its slow first-stage edges and a
+  common-mode glitch at each crossing fed small single-ended inverters, about 4.4 ps of delay spread
+  per output. A doubled tail, shorter loads, a 4/0.15 input pair and 8/4 first inverters brought the
+  buffer's spread to about 1.2 ps.
+
 Kit MOS binning at L = 0.15 um
   The core pair (W = 200 um in one device) and the larger bank switches (W = 64 um, 16 fingers)
   stopped ngspice: no model bin above W = 100 um, and a negative Pclm in the bin from 7 to 100 um

@@ -13,19 +13,44 @@ devices, CML-to-CMOS buffers, a peak detector and a small SystemVerilog sequence
 
 ## Status and results
 
-Nothing is signed off. The blocks exist as first-cut schematics; the whole-macro bench `top`
-and most row benches are not built yet, so every row of the specification stands in
-`signoff/pending` with its reason. The one row figure measured so far (the LDO's working run is in `doc/failures.rst`):
+Nothing is signed off: `signoff run` ends SIGNOFF OPEN, and every row that fails stands in
+`signoff/pending` with its reason. The whole macro wakes from power-down under its own
+sequencer, raises LO_READY and runs at 1555 MHz at tt (`function_tt`). The core oscillates and
+divides from the bias block's settled VB at codes 0, 127, 128 and 255 at every corner. Nothing is
+drawn yet, so every figure is from the schematic. `doc/datasheet.rst` has the ports and the
+figures, `doc/design_review.rst` the review findings, `doc/failures.rst` what failed and why.
 
-| Figure | Limit | Value | Source | Run |
+| Row | Limit | Value | Met | Run |
 |---|---|---|---|---|
-| LO frequency at code 128, VCTRL 0.9 V | 1543.9 to 1606.9 MHz (function_tt) | 1577 MHz | schematic: core, both transformers and both buffers, ideal VDDC 1.8 V and VB 0.8 V | working deck at tt, 40 ns transient, kit `.lib` tt; the deck is not committed and is not a sign-off bench (`top` is not built) |
+| function_tt | 1543.9 to 1606.9 MHz at tt | 1555.0 MHz | yes | top, tt |
+| function_ready | at most 1000 ns | 566 to 627 ns; not measured at ss_hot | no | top, five corners |
+| function_swing | at least 90 % | 105.3 to 108.0 %; not measured at ss_hot | no | top, five corners |
+| active_current | at most 7 mA at tt | 6.87 mA | yes | top, tt |
+| device_stress | at most 100 % | 96.9 to 101.3 % (101.3 % at ff_hot) | no | top, five corners |
+| tune_low | at most 1.50 GHz | 1.247 to 1.490 GHz | yes | tune, five corners |
+| tune_high | at least 1.65 GHz | 1.846 to 2.045 GHz | yes | tune, five corners |
+| tune_overlap | at least 0 MHz | 27.6 to 67.2 MHz | yes | tune, five corners |
+| device_stress_core | at most 100 % | 95.6 to 96.8 % | yes | tune, five corners |
+| oscillator_start | at most 150 ns | 37 to 102 ns | yes | start, five corners |
+| in_phase_share (project row) | at most 1 % | 0.05 % | yes | start, five corners |
+| quad_phase | at most 3 deg | 0.003 to 0.021 deg | yes | quad, five corners |
+| duty_low, duty_high | 48 to 52 % | 49.5 to 51.1 % | yes | quad, five corners |
+| quad_phase_mismatch | at most 3 deg, 30 samples | 2.6 to 7.5 deg | no | quad, 30 samples a corner |
+| duty_low_mismatch | at least 48 %, 30 samples | 49.0 % lowest | yes | quad, 30 samples a corner |
+| duty_high_mismatch | at most 52 %, 30 samples | 52.3 % highest (ss_cold) | no | quad, 30 samples a corner |
+
+The figures are from `signoff sim signoff/moolo.toml BENCH --corner C` for each bench and corner on
+the committed design, and were checked against the final `signoff run` of `.ci/run`. The rows of
+phase noise, pushing, wake-up, power-down current, the LDO's loop margins, the model and the
+sequencer's bench, reset test and flow have no bench yet.
 
 ## Commands
 
-- `make typical` runs the whole macro at typical (`signoff sim signoff/moolo.toml top --corner tt`).
-  It fails today because `benches/top.sp` is not written yet.
+- `make typical` runs the whole macro at typical (`signoff sim signoff/moolo.toml top --corner tt`)
+  and prints its figures, about 3 CPU-minutes.
 - `make test` builds every netlist and the sequencer from source and passes the tests.
+- `make saves` renews `benches/common/top_saves.spice`, the nets that top saves for its stress
+  check, after a block gains a net; a test fails while it is stale.
 
 `signoff` is a tool the project needs (`signoff run signoff/moolo.toml`). Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
