@@ -12,23 +12,23 @@ or extracted yet. Each names the run that made it.
 Ports
 -----
 
-======================  =========  ============  ==============================================
-Port                    Direction  Level         Notes
-======================  =========  ============  ==============================================
-VIN                     supply     3.0 to 3.6 V  shared with the chip's logic
-VDDL                    supply     1.6 to 1.95 V logic supply of the sequencer; PD must be high
-                                                 while it ramps
+======================  =========  ==============  ==============================================
+Port                    Direction  Level           Notes
+======================  =========  ==============  ==============================================
+VIN                     supply     3.0 to 3.6 V    shared with the chip's logic
+VDDL                    supply     1.6 to 1.95 V   logic supply of the sequencer; PD must be high
+                                                   while it ramps
 VSS                     ground
-IBIAS                   input      10 uA in      off in power-down; the pin then rests at the
-                                                 generator's compliance (2.7 to 3.5 V)
-REFCLK                  input      VDDL CMOS     16.368 MHz while PD is low
-PD                      input      VDDL CMOS     high powers every analog block down
-CODE[7:0]               input      VDDL CMOS     a 1 adds that bit's bank capacitance
-VCTRL                   input      0 to 1.8 V    varactor control
-LO_IP, LO_IN,           output     0 to VDDC     each drives one 10/0.15 um nfet gate and 15 fF
+IBIAS                   input      10 uA in        off in power-down; the pin then rests at the
+                                                   generator's compliance (2.7 to 3.5 V)
+REFCLK                  input      VDDL CMOS       16.368 MHz while PD is low
+PD                      input      VDDL CMOS       high powers every analog block down
+CODE[7:0]               input      VDDL CMOS       a 1 adds that bit's bank capacitance
+VCTRL                   input      0 to 1.8 V      varactor control
+LO_IP, LO_IN,           output     0 to VDDC       each drives one 10/0.15 um nfet gate and 15 fF
 LO_QP, LO_QN
-LO_READY                output     VDDL CMOS     high in READY with the amplitude flag
-======================  =========  ============  ==============================================
+LO_READY                output     VDDL CMOS       high in READY with the amplitude flag
+======================  =========  ==============  ==============================================
 
 Operation
 ---------
@@ -46,8 +46,9 @@ devices, because VDDL reaches 1.95 V, the 1.8 V devices' rating.
 Figures
 -------
 
-Runs: ``signoff sim signoff/moolo.toml BENCH --corner C`` for each bench and corner on the commit
-that adds this sheet; mismatch is 30 fixed-seed samples at each corner.
+Runs: the ``signoff run`` of ``.ci/run`` on a clean clone of the commit that adds this sheet, which
+ran each bench at each corner and 30 fixed-seed mismatch samples of quad at tt. The ss_hot top run
+gives no figure there (see below); its 627 ns and 106 % are from the same run's post log.
 
 ==========================================  ====================  ===================  ==========
 Figure                                      Value                 Limit                Source
@@ -66,13 +67,14 @@ enable to 90 % amplitude (start)            37 to 102 ns          at most 150 ns
 in-phase share of the tank (start)          0.05 %                at most 1 %          schematic
 quadrature error (quad)                     0.003 to 0.021 deg    at most 3 deg        schematic
 duty (quad)                                 49.5 to 51.1 %        48 to 52 %           schematic
-quadrature error, 30 samples (quad)         2.6 to 7.5 deg        at most 3 deg        schematic
-duty, 30 samples (quad)                     49.0 to 52.3 %        48 to 52 %           schematic
+quadrature error, 30 samples at tt (quad)   0.46 to 3.72 deg      at most 3 deg        schematic
+duty, 30 samples at tt (quad)               49.86 to 51.22 %      48 to 52 %           schematic
 ==========================================  ====================  ===================  ==========
 
 The device stress at ff_hot (101.3 %), the ss_hot top run, whose VDDC and VB at LO_READY are more
-than 1 % from their settled values, and the mismatch figures miss their limits and stand in
-``signoff/pending``. Phase noise, pushing, wake-up, power-down current and the LDO's loop margins
+than 1 % from their settled values, and the quadrature error over mismatch miss their limits and
+stand in ``signoff/pending``. Outside sign-off, the same 30 samples at ss_cold gave 7.49 deg and a
+52.27 % duty. Phase noise, pushing, wake-up, power-down current and the LDO's loop margins
 have no sign-off bench yet.
 
 Start-up and current

@@ -35,12 +35,13 @@ figures, `doc/design_review.rst` the review findings, `doc/failures.rst` what fa
 | in_phase_share (project row) | at most 1 % | 0.05 % | yes | start, five corners |
 | quad_phase | at most 3 deg | 0.003 to 0.021 deg | yes | quad, five corners |
 | duty_low, duty_high | 48 to 52 % | 49.5 to 51.1 % | yes | quad, five corners |
-| quad_phase_mismatch | at most 3 deg, 30 samples | 2.6 to 7.5 deg | no | quad, 30 samples a corner |
-| duty_low_mismatch | at least 48 %, 30 samples | 49.0 % lowest | yes | quad, 30 samples a corner |
-| duty_high_mismatch | at most 52 %, 30 samples | 52.3 % highest (ss_cold) | no | quad, 30 samples a corner |
+| quad_phase_mismatch | at most 3 deg, 30 samples at tt | 0.46 to 3.72 deg | no | quad, 30 samples at tt |
+| duty_low_mismatch | at least 48 %, 30 samples at tt | 49.86 % lowest | yes | quad, 30 samples at tt |
+| duty_high_mismatch | at most 52 %, 30 samples at tt | 51.22 % highest | yes | quad, 30 samples at tt |
 
-The figures are from `signoff sim signoff/moolo.toml BENCH --corner C` for each bench and corner on
-the committed design, and were checked against the final `signoff run` of `.ci/run`. The rows of
+The figures are from the `signoff run` of `.ci/run` on a clean clone of this commit's design
+(SIGNOFF OPEN, 13 of 31 items passed). The same 30 mismatch samples run outside sign-off at the
+other corners are worse: 7.49 deg and a 52.27 % duty at ss_cold (listed in `signoff/pending`). The rows of
 phase noise, pushing, wake-up, power-down current, the LDO's loop margins, the model and the
 sequencer's bench, reset test and flow have no bench yet.
 
