@@ -1,13 +1,11 @@
 """Quadrature bench: lock check, then phase error and duty of the four LO outputs."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import osc, waves
-from .raw import elapsed_seconds
+from . import osc, post, waves
 from .waves import MeasureError
 
 # wrdata columns of benches/quad.sp, after the time scale
@@ -114,18 +112,7 @@ def measure(table, window=WINDOW):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        figures = measure(read_table(Path(folder) / "quad.txt"))
-        figures["elapsed_s"] = elapsed_seconds(Path(folder) / "run.log")
-    except MeasureError as error:
-        print(f"quad: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("quad", lambda folder: measure(read_table(folder / "quad.txt")))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Post-processing of the start bench: growth time, steady amplitude and the in-phase share."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from . import post
 from .osc import in_phase_share, tank_lock
-from .raw import elapsed_seconds, read_wrdata
+from .raw import read_wrdata
 from .waves import MeasureError, amplitude, average, crossings
 
 COLUMNS = ["g1", "g2", "ip", "in", "vb", "en", "ivddc"]
@@ -48,16 +47,7 @@ def measure(columns):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(read_wrdata(folder / "start.txt", COLUMNS))
-        figures["elapsed_s"] = elapsed_seconds(folder / "run.log")
-    except MeasureError as error:
-        print(f"start: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("start", lambda folder: measure(read_wrdata(folder / "start.txt", COLUMNS)))
 
 
 if __name__ == "__main__":
