@@ -123,6 +123,9 @@ def _logical_lines(path, seen, title=False):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
+        if not title and line.lower() == ".end":
+            # as in ngspice, an included file's .end ends that file, not the deck
+            break
         line = re.split(r"\s[$;]|^[$;]", line, maxsplit=1)[0].strip()
         if not line:
             continue

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import osc, raw, stress
-from .waves import MeasureError, crossings, window
+from .waves import MeasureError, average, crossings, window
 
 REFCLK_HZ = 16.368e6
 RTL_CYCLES = {"ldo_start": 4, "ref_fast": 3, "vb_fast": 2}
@@ -67,13 +67,6 @@ def whole_cycles(t, lo_diff, start, stop):
     return float(edges[0]), float(edges[-1])
 
 
-def mean_between(t, y, start, stop):
-    tw, yw = window(t, y, start, stop)
-    times = np.concatenate(([start], tw, [stop]))
-    values = np.concatenate(([np.interp(start, t, y)], yw, [np.interp(stop, t, y)]))
-    return float(np.trapezoid(values, times) / (stop - start))
-
-
 def lo_figures(t, signals, start, stop):
     """LO frequency, least swing and VIN current after LO_READY; MeasureError unless the divider is locked.
 
@@ -81,14 +74,14 @@ def lo_figures(t, signals, start, stop):
     """
     lock = osc.tank_lock(t, signals["g1"], signals["g2"], signals["lo_ip"], signals["lo_in"], start, stop, TANK_MIN_V)
     first, last = whole_cycles(t, signals["lo_ip"] - signals["lo_in"], start, stop)
-    vddc = mean_between(t, signals["vddc"], first, last)
+    vddc = average(t, signals["vddc"], first, last)
     swings = {}
     for name in LO_OUTPUTS:
         _, part = window(t, signals[name], first, last)
         swings[name] = 100.0 * float(part.max() - part.min()) / vddc
     least = min(swings, key=swings.get)
     return {"f_lo_mhz": lock["f_lo"] / 1e6, "f_tank_ghz": lock["f_tank"] / 1e9, "tank_amplitude_v": lock["tank_amplitude"],
-            "swing_pct": swings[least], "swing_output": least, "ivin_ma": 1e3 * mean_between(t, signals["ivin"], first, last),
+            "swing_pct": swings[least], "swing_output": least, "ivin_ma": 1e3 * average(t, signals["ivin"], first, last),
             "lo_cycles": round((last - first) * lock["f_lo"])}
 
 

@@ -117,3 +117,13 @@ def test_save_lines_cover_every_net():
     text = stress.save_lines(devices())
     assert all(line.startswith(".save ") for line in text.splitlines())
     assert sorted(text.replace(".save", "").split()) == ["v(out)", "v(sup)", "v(xdut.gate)", "v(xdut.mid)"]
+
+
+def test_end_of_an_included_file_does_not_end_the_deck(tmp_path):
+    (tmp_path / "cell.spice").write_text(
+        ".subckt inv a y vdd vss\nXp y a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15\n.ends\n.end\n")
+    (tmp_path / "deck.sp").write_text(
+        "title\n.include cell.spice\nXdut in out vdd 0 inv\nXload out 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2\n.end\n")
+    found = stress.devices(tmp_path / "deck.sp", "xdut")
+    assert [device.name for device in found] == ["xdut.xp"]
+    assert stress.devices(tmp_path / "deck.sp", "xload")[0].kind == "mim"

@@ -23,11 +23,8 @@ def text(build=ROOT / "build"):
     cells = sorted((build / "xschem").glob("moolo_*.spice"))
     if not cells:
         raise SystemExit("no block netlists in build/xschem: run make netlists first")
-    lines = ["top nets"]
-    for source in cells + [ROOT / "spice/moolo_xfmr.spice", ROOT / "spice/moolo_analog.spice"]:
-        # each xschem netlist ends its own deck with .end, which would stop the parse
-        lines += [line for line in source.read_text().splitlines() if line.strip().lower() != ".end"]
-    lines += [DUT, ".end"]
+    lines = ["top nets"] + [f".include ../xschem/{cell.name}" for cell in cells]
+    lines += [".include ../../spice/moolo_xfmr.spice", ".include ../../spice/moolo_analog.spice", DUT, ".end"]
     deck = folder / "top_nets.sp"
     deck.write_text("\n".join(lines) + "\n")
     return HEADER + stress.save_lines(stress.devices(deck, "xdut")) + "\n"
