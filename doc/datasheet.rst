@@ -82,8 +82,10 @@ Start-up and current
 
 The thesis gives the start-up condition gm·ω0·Qp·M > 1. At ss_hot the pair has about 19.9 mS a
 side at the bias block's VB of 0.74 V (a DC sweep of one 100 um finger at ss_hot), and the tank
-runs at 2.93 GHz at code 128, so Qp = 4.43 and ω0·M = 23.0 ohm: the ratio is 2.0. At code 255
-(2.53 GHz) it falls to about 1.6. In simulation the core starts at every corner and code, but the
-margin in VB is only about 30 to 40 mV: lowering VB by 30 mV stopped the tank at tt. The stack
+runs at 2.91 GHz at code 128 (tune, ss_hot), so Qp = 4.40 and ω0·M = 22.9 ohm: the ratio is 2.0. At code 255
+(2.53 GHz) it falls to about 1.6. The gm is from ``signoff sim`` of a development deck, not a
+sign-off bench. In simulation the core starts at every corner and code, but the
+margin in VB is small: lowering VB by 20 to 30 mV with a narrower replica device left the tank
+silent after 220 ns at tt (start bench). The stack
 cannot be brought to the plan's 3.6 mA, because the oscillation draws 4.4 to 5.2 mA at tt whatever
 VB is once it runs, and does not run below that.

@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each entry: what failed, its cause, its fix.
+Each entry: what failed, its cause, its fix. The figures of the entries down to the LO buffer's
+are from the schematic, simulated with `signoff sim`, the sign-off's model set. The entries from
+"Kit MOS binning" on come from the first landing, whose development decks ran under the kit's
+classic ``.lib``; their figures are kept as history and are superseded by the entries above.
 
 Tank dies once VB settles (review finding L9)
   With VB at the value its replica settles to, the pair asked for more current than the divider's
@@ -44,7 +47,8 @@ Band short at the low end (review finding L10)
 Core current over the active-current limit (review finding L6)
   With 580 ohm divider loads the whole macro drew 7.63 mA from VIN at tt (top bench). Cause: the
   oscillation, not VB, sets the stack's current: with VB forced, the core drew 4.5 to 5.2 mA at tt
-  for VB from 0.69 to 0.78 V, and lowering VB by 30 mV stopped the tank from starting at tt.
+  for VB from 0.69 to 0.78 V, and lowering VB by 20 to 30 mV (a narrower replica device, tried once) left the tank silent after
+  220 ns at tt (start bench).
   Fix: 725 ohm loads (W = 1.6 um), which limit the stack to about 4.4 mA; 6.87 mA at tt. The cost
   is quadrature over mismatch (next entry).
 
@@ -118,7 +122,7 @@ Tank too high at code 128
 LDO output high
   The LDO settled at 1.888 V against 1.8 V +- 3 % at tt with 5 mA (dev deck). Cause: VREF came out
   at 1.557 V, not 1.5 V, against a feedback ratio of 1.2. Fix: the lower feedback resistor went from
-  80 um to 102.5 um long for a ratio of 1.156; not yet re-run.
+  80 um to 102.5 um long for a ratio of 1.156. Superseded by the LDO rework above.
 
 LO buffer (from its block bench)
   Crowbar current of 228 uA with EN low, fixed by a latch header; stuck outputs at ss_cold, fixed
