@@ -33,7 +33,7 @@ Rfast fast_src ref_fast 50
 
 Xshift_en en_ldo en_hv en_hvb vin vddl 0 moolo_lvlshift
 Xshift_fast ref_fast fast_hv fast_hvb vin vddl 0 moolo_lvlshift
-Xldo vin 0 ibias nbias en_hv en_hvb fast_hv fast_hvb vddc moolo_ldo
+Xldo vin 0 ibias nbias en_hv en_hvb fast_hv fast_hvb vddc vddc moolo_ldo
 
 * wire loads as in the analog netlist
 Cw_vddc vddc 0 200f
@@ -44,12 +44,12 @@ Cw_fast_hv fast_hv 0 5f
 * NBIAS gate load of the bias block
 Xnload 0 nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* core rail load: bias and detector idle, then core and buffers at EN_CORE.
-* A source-degenerated kit nfet with a ramped gate draws a nearly linear 100 ns current ramp.
-Rbase vddc 0 9k
+* core rail load: bias and detector idle (0.3 mA), then core, buffers and bias at EN_CORE (6.5 mA
+* at tt). A source-degenerated kit nfet with a ramped gate draws a nearly linear 100 ns current ramp.
+Rbase vddc 0 6k
 Vload load_gate 0 pwl(0 0 {t_en+t_step} 0 {t_en+t_step+1n} 0.4 {t_en+t_step+t_ramp} 1.8)
 Xload vddc load_gate load_src 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=2 ad=5.8 as=11.6 pd=41.16 ps=82.32
-Rload load_src 0 150
+Rload load_src 0 100
 
 .control
 set num_threads=1
@@ -71,7 +71,7 @@ meas tran vddc_settled_v avg v(vddc) from=$&set_from to=$&t_stop
 meas tran vref_v avg v(xldo.vref) from=$&set_from to=$&t_stop
 meas tran ivin_on avg i(vsup) from=$&set_from to=$&t_stop
 let ivin_on_ma = -1e3*ivin_on
-let iload = v(load_src)/150 + v(vddc)/9k
+let iload = v(load_src)/100 + v(vddc)/6k
 meas tran iload_on avg iload from=$&set_from to=$&t_stop
 let ildo_ua = 1e6*(-ivin_on - iload_on)
 

@@ -4,7 +4,6 @@ moolo start: core enable with settled bias, growth to 90 % of the steady tank am
 
 .param vddc=1.8
 .param ten=20n
-.param tfast={2/16.368e6}
 .param tstop=220n
 .csparam tstop={tstop}
 
@@ -15,10 +14,11 @@ Vgen gen_sup 0 {vdd}
 Xgen nbias gen_sup moolo_ibias_gen
 Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
 
-* EN_CORE and VB_FAST as the sequencer gives them, VDDL levels through 50 ohm
+* EN_CORE and VB_FAST as the sequencer gives them, VDDL levels through 50 ohm. VB_FAST stays high
+* through CORE_START and seven cycles of READY, longer than this run.
 Ven en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vddl})
 Ren en_src en 50
-Vfast fast_src 0 pwl(0 0 {ten} 0 {ten+200p} {vddl} {ten+tfast} {vddl} {ten+tfast+200p} 0)
+Vfast fast_src 0 pwl(0 0 {ten} 0 {ten+200p} {vddl})
 Rfast fast_src fast 50
 
 * code 128, VCTRL mid-range from the loop filter

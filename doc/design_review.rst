@@ -5,7 +5,8 @@ The plan was reviewed twice before design work (DR1 to DR13, then R2-1 to R2-3),
 landing was reviewed with simulations (L1 to L10). Each row names the fix in the design and the
 bench or run that covers it, or says plainly that none does yet. "Sign-off bench" means a bench of
 ``signoff/moolo.toml`` that ``signoff run`` runs at every corner; "block bench" means a bench run
-with ``signoff sim`` while designing, outside CI.
+with ``signoff sim`` while designing, outside CI. Rows of our own configuration are called project
+rows.
 
 Plan review
 -----------
@@ -15,29 +16,35 @@ Item  Fix in the design                             Test or run
 ====  ============================================  =============================================================
 DR1   cross-coupled transformers                    sign-off bench ``start``: in-phase tone as a share of the
                                                     differential one, project row ``in_phase_share`` (at most 1 %)
-DR2   VREF and VB filters with fast-start switches  ``top`` prints VDDC and VB at LO_READY against their settled
-                                                    values; bench ``wake`` (restart, switch timing) not built yet
-DR3   detector hold node and comparator reset       ``benches/detect.sp`` block bench (restart after a 30 ns
-      while EN_CORE is low                          disable); the restart in ``wake`` is not built yet
-DR4   cascoded IBIAS copy for VREF                  ``benches/ldo.sp`` block bench prints VREF; bench ``push``
-                                                    not built yet
+DR2   VREF and VB filters with fast-start switches  ``wake`` prints VDDC and VB at EN_CORE and at AMP_OK, and
+                                                    checks the switch lengths (REF_FAST 3 cycles, VB_FAST held
+                                                    7 cycles into READY); ``pn`` carries the VDDC and VB noise
+                                                    terms with their filters in
+DR3   detector hold node and comparator reset       ``wake`` restarts after a 30 ns PD pulse from steady state and
+      while EN_CORE is low                          prints AMP_OK at the restart's EN_CORE and the amplitude when
+                                                    it rises; ``benches/detect.sp`` block bench
+DR4   cascoded IBIAS copy for VREF                  ``push`` prints VREF at VIN 3.0 and 3.6 V at every corner
 DR5   bank of identical unit MIMs                   sign-off bench ``tune``: rows tune_low, tune_high and
                                                     tune_overlap at every corner
 DR6   pair gate load counted in the fixed           ``tune`` at ss_cold and ss_hot (top of the band); start-up
       capacitance, start-up ratio at ss_hot         ratio worked by hand in the datasheet from a block run
 DR7   buffer with a differential input stage and    sign-off bench ``quad`` at every corner and over 30 mismatch
       cross-coupled inverters                       samples; ``benches/lobuf.sp`` with 2f ripple
-DR8   varactors coupled through MIMs with their     ``tune`` prints Kvco at VCTRL 0.3, 0.9 and 1.5 V; df/dVB in
-      own bias                                      ``pn`` not built yet
-DR9   per-bench CPU budget                          every sign-off bench built so far prints its elapsed or
-                                                    analysis time
-DR10  synchronisers, safe decode, LO_READY rule     ``rtl/moolo_seq.sv``; the sequencer's Icarus test and its
-                                                    self-checking bench are not built yet
-DR11  shifter drive margin                          ``benches/ldo.sp`` at the crossing (see the LDO notes); not
-                                                    a sign-off row yet
-DR12  every device that can reach VIN is a 5 V      device stress of ``top`` from power-down on
+DR8   varactors coupled through MIMs with their     ``tune`` prints Kvco at VCTRL 0.3, 0.9 and 1.5 V; ``pn``
+      own bias                                      prints df/dVB and df/dVCTRL
+DR9   per-bench CPU budget                          every sign-off bench prints its elapsed or CPU time
+DR10  synchronisers, safe decode, LO_READY rule     ``seq_reset`` (Icarus): outputs known under PD from unknown
+                                                    flops with REFCLK stopped, and 64 random flop states with PD
+                                                    low, none unsafe (rows sequencer_reset and the project row
+                                                    sequencer_random_start); the self-checking bench on the model
+                                                    is not built yet
+DR11  shifter drive margin                          ``wake`` runs both shifters at VIN 3.6 V and VDDL 1.60 V at
+                                                    every corner and prints their delay; ``benches/ldo.sp``
+DR12  every device that can reach VIN is a 5 V      device stress of ``top`` and ``wake`` from power-down on
       device
-DR13  no fully-on 5 V nfet in the LDO's noise path  bench ``pn`` not built yet
+DR13  no fully-on 5 V nfet in the noise path        ``pn`` fails on any negative noise contribution; fully-on
+                                                    nfet_g5v0d10v5 devices are 2 um long (4 um with the gate at
+                                                    VIN), after a sweep of single devices at all five corners
 ====  ============================================  =============================================================
 
 Second review of the plan
@@ -46,12 +53,14 @@ Second review of the plan
 ====  ============================================  =============================================================
 Item  Fix in the design                             Test or run
 ====  ============================================  =============================================================
-R2-1  stress over the whole run                     ``top`` takes the maximum over the run from power-down; the
-                                                    restart in ``wake`` is not built yet
-R2-2  push measured from settled filters            bench ``push`` not built yet; listed in ``signoff/pending``
-R2-3  IBIAS input off in power-down                 the LDO switches the input off with EN low and ``top``
-                                                    starts from that state; bench ``pd`` (pin current) not
-                                                    built yet
+R2-1  stress over the whole run                     ``top`` and ``wake`` take the maximum over their whole run from
+                                                    power-down, ``wake`` through the PD pulse and the restart
+                                                    (project row wake_stress)
+R2-2  push measured from settled filters            ``push`` runs from two operating points, at VIN 3.0 and
+                                                    3.6 V, with both filters in
+R2-3  IBIAS input off in power-down                 ``pd`` adds the IBIAS pin current to the VIN current, with
+                                                    the generator still driving, with VDDL up and at 0 V;
+                                                    ``top`` and ``wake`` start from that state
 ====  ============================================  =============================================================
 
 Review of the first landing
@@ -60,22 +69,34 @@ Review of the first landing
 ====  ============================================  =============================================================
 Item  Fix in the design                             Test or run
 ====  ============================================  =============================================================
-L1    shifter keeper of one 20 um device, within    every sign-off bench with the LDO (``top``) runs under the
-      the model set                                 sign-off model set
-L2    bridges with in_low = in_high                 ``top`` prints LDO_START, REF_FAST and VB_FAST in REFCLK
-                                                    cycles and its post fails unless they are 4, 3 and 2
+L1    shifter keeper of one 20 um device, within    every sign-off bench with the LDO runs under the sign-off
+      the model set                                 model set
+L2    bridges with in_low = in_high                 ``top`` and ``wake`` print LDO_START and REF_FAST in REFCLK
+                                                    cycles and fail unless they are 4 and 3; ``wake`` also checks
+                                                    VB_FAST's hold of 7 cycles after LO_READY
 L3    VREF precharged from its own source           ``benches/ldo.sp`` block bench: VDDC at the end of REF_FAST
-                                                    and settled, and their difference
-L4    VDDC through the core's load step             ``top`` prints VDDC's minimum after EN_CORE and checks
-                                                    VDDC at LO_READY against its settled value
-L5    LDO start within LDO_START                    ``benches/ldo.sp`` prints the start time; ``wake`` not built
-L6    active current                                ``top`` (active_current at tt); see the datasheet for why
-                                                    the stack stays above its budget
-L7    bias copies with the input diode's L          ``moolo_bias`` copies the W = 5 um, L = 2 um unit
-L8    detector trip at a share of the steady        not fixed; ``wake`` not built yet
-      amplitude
-L9    VB from a replica of the whole stack          ``start``, ``tune`` and ``quad`` run from the bias block's
-                                                    settled VB and fail on a silent tank or an unlocked divider;
-                                                    ``tune`` covers codes 0 and 255 at every corner
+                                                    and settled; at the ss corners VDDC is still near 1.0 V when
+                                                    REF_FAST ends (listed)
+L4    VDDC through the core's load step, and the    ``wake``: VDDC's lowest and highest value after EN_CORE
+      LO at LO_READY                                (project rows wake_vddc_low and wake_vddc_high) and the LO
+                                                    after LO_READY against the steady LO (wake_lo_at_ready);
+                                                    VB_FAST is held 7 cycles into READY; the dip is listed
+L5    LDO start within LDO_START                    ``wake``: EN_LDO to VDDC within 1 % of settled, cold start and
+                                                    restart (project row wake_ldo_in_slot)
+L6    active current                                ``top`` (active_current at tt); three attempts to lower the
+                                                    stack current are in the failure notes; listed
+L7    bias copies with the input diode's L          ``moolo_bias`` copies the W = 5 um, L = 2 um unit at its L,
+                                                    and its PMOS and NMOS copies share their diodes' L = 1 um
+                                                    (netlists read); ``start`` runs at ss_hot with the
+                                                    generator's ss_hot current
+L8    detector trip against the steady amplitude    ``wake`` prints the amplitude when AMP_OK rises as a share
+                                                    of the steady amplitude (project row amp_ok_share, at least
+                                                    70 %); the trip is still a fixed level (listed)
+L9    VB from a replica of the whole stack          ``start``, ``tune``, ``quad``, ``push`` and ``pn`` run from
+                                                    the bias block's VB and fail on a silent tank or an unlocked
+                                                    divider; ``tune`` covers codes 0 and 255 at every corner
 L10   band re-centred                               ``tune`` at every corner (tune_low, tune_high)
+L10,  varactor gate to well within its rating       ``tune`` prints the varactors' own stress at the extreme
+other                                               codes and VCTRL values with a full tank (project row
+                                                    varactor_rating)
 ====  ============================================  =============================================================

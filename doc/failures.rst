@@ -6,6 +6,117 @@ are from the schematic, simulated with `signoff sim`, the sign-off's model set. 
 "Kit MOS binning" on come from the first landing, whose development decks ran under the kit's
 classic ``.lib``; their figures are kept as history and are superseded by the entries above.
 
+LO moving after LO_READY (review finding L4)
+  In the first wake runs the LO at LO_READY was 1.43 MHz (cold start) and 2.98 MHz (restart) away
+  from the LO 400 ns later, at tt. VB rose from 0.767 V to 0.781 V over that time while the replica
+  stayed at 0.768 V, and df/dVB is about -140 MHz/V at the LO there (-200 MHz/V in pn at tt,
+  -430 MHz/V at ss_cold). Cause: after the start, the tank's bias network (varactor and bank nodes
+  behind their coupling capacitors, and the recovery from VDDC's dip) moves charge through the
+  primaries into VB's 4 pF filter for a few hundred ns, and VB_FAST had already opened after two
+  cycles. A development run of the core on a fixed rail measured that charge: about 590 nA, falling
+  to 15 nA over 450 ns. Three attempts, each a wake run:
+
+  1. VB_FAST for two cycles (the plan): 1.43 and 2.98 MHz at tt.
+  2. VB_FAST through CORE_START and four cycles of READY: 3.3 and 3.7 MHz at ss_cold, where the
+     hold ended before the charge had moved.
+  3. VB_FAST through CORE_START and seven cycles of READY (kept): 0.63 and 0.36 MHz at tt, 0.69
+     and 0.42 MHz at ss_hot, but 1.52 and 2.06 MHz at ss_cold, where VB is still 0.87 % above its
+     operating point 500 ns after the hold and df/dVB is largest. Listed in signoff/pending.
+
+VDDC overshoot and detector followers over their rating at power-down
+  A PD pulse from steady state drove VDDC to 2.27 V at ff_hot and put 2.35 V gate to drain on the
+  detector's followers (120 %, wake bench). Cause: EN_CORE's fall pulled VB to 0 V in about 5 ns, so
+  the core's 5 mA vanished faster than the LDO's loop could follow, and the same VB step coupled
+  through the detector's input capacitors below ground. Slowing VB's fall removed the overshoot
+  (1.89 V), but the tank then rang on while the followers' gate bias was already at 0 V, and the
+  followers still reached 2.11 V (108 %). Fix: VB's pull-down is a weak 4 um device, so the core
+  current falls over about 100 ns; the detector's followers lose their drain supply through a pfet
+  while EN is low instead of losing their gate bias.
+
+Buffer stack node below ground at the disable
+  The LO buffers' gated output stage reached 108 % (2.11 V drain to source) at a PD pulse in wake at
+  tt, and 101.3 % at ff_hot in top. Cause: the node between the two series pull-downs floats while
+  EN is low, and ENI's fast fall pulls it to -0.29 V through the lower device's overlap capacitance.
+  Fix: a 0.42 um keeper on each stack node, gated by ENB, which turns on before ENI falls.
+
+Negative thermal noise of fully-on 5 V nfets (review finding DR13)
+  The first pn runs stopped at every corner on negative noise contributions from the level
+  shifters' output pull-downs and, at ff_cold, from every VDDL-driven 5 V input inverter. Cause: the
+  kit's nfet_g5v0d10v5 gives negative channel thermal noise in strong inversion at short L. A sweep of
+  single devices at all five corners showed it at L = 0.5 um from VGS = 1.95 V and at L = 1 um at
+  3.3 V, and at L = 2 um with W of 2 um or more at 3.6 V and -40 C; L = 4 um stayed positive
+  everywhere. Fix: fully-on 5 V nfets are 2 um long, and 4 um where the gate sits at VIN (shifter
+  output stages), with widths raised to keep their drive. pn then ran at all five corners.
+
+LDO stuck in its zero-current state
+  With a 0.3 mA load stepping to 6.5 mA at EN_CORE (LDO block bench), the LDO never started at
+  ss_cold and ss_hot and started microseconds late at tt and ff_hot. Cause: its bias has a stable
+  zero-current state, and the only kick, a short pulse on EN, ended before the shifter's ENB fell
+  (about 30 ns late at ss_hot). Fix: a start-up pfet (W = 1 um, L = 1 um) from NBIAS to NCAS, which
+  conducts only while NBIAS sits above NCAS, and a longer kick resistor. The LDO then settled in
+  200 to 229 ns at the five corners, inside LDO_START's 244 ns.
+
+LDO phase margin at 7 mA
+  With an ideal 7 mA sink the loop had 39.5 deg at ss_cold and 43.2 deg at ff_cold (ldo_ac). Cause:
+  the nulling resistor and the pass device's gate capacitance put a pole near the crossover. Fix: a
+  shorter nulling resistor and a larger Miller capacitor (34 um square); 51.6 deg or more then. A
+  40 um capacitor gave more margin but moved the ss_hot start to 430 ns.
+
+VREF slow to charge at ss_hot
+  VREF was still low when REF_FAST ended. Cause: the fast-start switch was nearly off while the
+  buffer's output was low. Fix: an nfet in parallel, gated by REF_FAST, off in operation. A second
+  buffer tail enabled during REF_FAST was tried and removed: opening it moved VREF by 60 to 70 mV.
+
+Operating points with the core enabled
+  The enabled operating point of the LDO with the core stopped with "out of range for cosh" from
+  Newton, gmin stepping and source stepping, and ngspice's fallback left VB at 0.674 V against
+  0.768 V at tt. Fix, in each bench that needs it: push seeds about 125 nodes near their settled
+  values (the LDO's nodes that follow VIN given relative to it); ldo_ac first wakes the circuit from
+  zero with the tank held balanced and then seeds its operating point from that run; pn takes the
+  rails and the core in separate decks. Each of them fails on ngspice's transient fallback.
+
+VDDC dip at EN_CORE (review finding L4)
+  VDDC fell to 1.68 V at tt and 1.71 V at ss_hot after EN_CORE (wake), against 1.71 V. The dip has
+  two parts: about 8 ns after EN_CORE the buffers switch on (1.7 mA), and about 50 ns after it the
+  oscillation builds and the stack's current jumps by about 4 mA within 20 ns, which the oscillator's
+  hysteresis makes a step. Attempts:
+
+  1. The LDO's compensation reworked with its start-up (larger Miller capacitor, shorter nulling
+     resistor): 1.737 to 1.781 V in the LDO block bench with a 64 ns load ramp, but 1.68 to 1.71 V
+     with the real load in wake.
+  2. Twice the MOS decoupling on VDDC (100 in place of 40 units of 10 um square): the loop's phase
+     margin with no external load fell to 44.0 deg at tt (ldo_ac), under the 45 deg row, so it was
+     taken out again.
+  3. VB's pull-down made weak (kept, for the power-down overshoot above): at a restart VB then
+     starts from about 0.5 V, the core's current rises sooner, and the restart's dip at tt went
+     from 1.70 V to 1.68 V.
+
+  Listed in signoff/pending. A faster loop or a load that hands over from a dummy during LDO_START
+  are the next things to try.
+
+False AMP_OK at the cold start
+  With the detector's follower gates biased at all times and only their drains switched, AMP_OK
+  rose 28 to 30 ns after EN_CORE at every corner with the tank still silent (wake, 0 % of the steady
+  amplitude). Cause: the drains and the VB precharge came up together and coupled the follower
+  gates above the replica's. Fix: the follower gate bias is switched with EN again, and the drains
+  are switched and pulled to ground while EN is low; AMP_OK then rose at 86 to 99 % of the steady
+  amplitude (wake at tt, ss_cold and ss_hot).
+
+Stack current above its budget (review finding L6)
+  The stack draws about 4.4 mA at tt against the plan's 3.6 mA, and the macro 6.87 mA against
+  7 mA. Three attempts to lower it are recorded above: 580 ohm to 725 ohm divider loads (kept,
+  from 7.63 mA), VB lowered by 20 to 30 mV with a narrower replica device (the tank went silent at
+  tt), and a common-mode loop on VB (it squegged). The oscillator has no steady state below about
+  4.4 mA at tt, so the stack cannot reach 3.6 mA with this core. Listed in signoff/pending.
+
+Simulation stopped at the restart's EN_CORE
+  With VB_FAST held seven cycles and the steady stretch at 1.45 us, the wake run stopped with
+  "Timestep too small" at 1965.46 ns at all five corners, the instant the restart's EN_CORE edge
+  left the sequencer's output bridge. Gear integration stopped at the same instant. Cause not found;
+  the same time at every corner points at the event handling rather than the circuit. With the
+  steady stretch at 1.4 us, which moves the restart by one REFCLK cycle, the run went through at
+  every corner.
+
 Tank dies once VB settles (review finding L9)
   With VB at the value its replica settles to, the pair asked for more current than the divider's
   load resistors could pass. The latch outputs sat near 1.02 V, the drains near 0.05 V, the pair was

@@ -12,7 +12,8 @@ from . import osc, raw, stress
 from .waves import MeasureError, average, crossings, window
 
 REFCLK_HZ = 16.368e6
-RTL_CYCLES = {"ldo_start": 4, "ref_fast": 3, "vb_fast": 2}
+RTL_CYCLES = {"ldo_start": 4, "ref_fast": 3}
+VB_HOLD_CYCLES = 7
 CYCLE_TOLERANCE = 0.1
 TANK_MIN_V = 0.1
 SETTLE_LIMIT_PCT = 1.0
@@ -34,15 +35,30 @@ def first_edge(t, y, level, rising, after=None):
 
 
 def sequencer_cycles(t, en_ldo, ref_fast, en_core, vb_fast, level, period):
-    """Length of LDO_START, REF_FAST and VB_FAST in REFCLK periods, from the enables as they reach the macro."""
+    """Length of LDO_START and REF_FAST in REFCLK periods, and when EN_CORE and VB_FAST rise, from the enables
+    as they reach the macro."""
     ldo_on = first_edge(t, en_ldo, level, True)
     core_on = first_edge(t, en_core, level, True, after=ldo_on)
     fast_on = first_edge(t, ref_fast, level, True)
     fast_off = first_edge(t, ref_fast, level, False, after=fast_on)
     vb_on = first_edge(t, vb_fast, level, True)
-    vb_off = first_edge(t, vb_fast, level, False, after=vb_on)
+    if abs(vb_on - core_on) > CYCLE_TOLERANCE * period:
+        raise MeasureError(f"VB_FAST rises {1e9 * (vb_on - core_on):.1f} ns from EN_CORE, not with it")
     return {"ldo_start": (core_on - ldo_on) / period, "ref_fast": (fast_off - fast_on) / period,
-            "vb_fast": (vb_off - vb_on) / period, "t_en_core": core_on}
+            "t_en_core": core_on, "t_vb_fast": vb_on}
+
+
+def vb_hold(t, vb_fast, lo_ready, level, period, after=0.0):
+    """REFCLK periods from LO_READY to the fall of VB_FAST, or None when VB_FAST is still high at the record's end.
+
+    MeasureError when VB_FAST is already low at LO_READY, since VB must still be held when the LO is declared.
+    """
+    ready = first_edge(t, lo_ready, level, True, after=after)
+    if np.interp(ready, t, vb_fast) < level:
+        raise MeasureError("VB_FAST is low at LO_READY")
+    falls = crossings(t, vb_fast, level, rising=False)
+    falls = falls[falls > ready]
+    return None if len(falls) == 0 else float(falls[0] - ready) / period
 
 
 def check_cycles(cycles):
@@ -106,30 +122,33 @@ def cpu_seconds(log_text):
     return float(times[-1])
 
 
-def seeded_deck(folder, voltages, t, span=2e-9):
-    """run.sp with a .nodeset of every saved net at its mean over the run's last span.
+def seeded_deck(folder, voltages, t, span=2e-9, end=None, source="run.sp", target="settled.sp"):
+    """The run's deck with a .nodeset of every saved net at its mean over the span before end (default: the run's end).
 
     Newton from scratch throws the varactor nodes far enough to overflow the kit's cosh, so the
     settled point starts from where the run ended; only the start of the iteration changes.
     """
-    text = (folder / "run.sp").read_text(errors="replace")
+    text = (folder / source).read_text(errors="replace")
     marker = text.lower().find("\n.control")
     if marker < 0:
-        raise MeasureError("run.sp has no .control section")
-    last = t >= t[-1] - span
+        raise MeasureError(f"{source} has no .control section")
+    end = t[-1] if end is None else end
+    last = (t >= end - span) & (t <= end)
+    if not np.any(last):
+        raise MeasureError(f"no samples in the {span:g} s before {end:g} s to seed the settled point")
     seeds = [f".nodeset v({name})={float(np.mean(wave[last])):.6g}" for name, wave in sorted(voltages.items())
              if "." in name or name in ("vb", "vddc")]
-    deck = folder / "settled.sp"
+    deck = folder / target
     deck.write_text(text[:marker] + "\n" + "\n".join(seeds) + text[marker:])
     return deck.name
 
 
-def run_settled(folder, deck="run.sp", minutes=5):
+def run_settled(folder, deck="run.sp", minutes=5, flag="top_settled", result_name="top_op.raw"):
     """Settled VDDC and VB from the deck's own settled branch, in a second ngspice (Icarus runs once a process)."""
-    result = folder / "top_op.raw"
+    result = folder / result_name
     result.unlink(missing_ok=True)
     try:
-        done = subprocess.run(["ngspice", "-b", "-D", "top_settled", deck], cwd=folder, capture_output=True,
+        done = subprocess.run(["ngspice", "-b", "-D", flag, deck], cwd=folder, capture_output=True,
                               text=True, timeout=60 * minutes)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise MeasureError(f"the settled operating point did not run: {error}") from None
@@ -176,6 +195,7 @@ def figures(folder, vddl):
         vddc_after = signals["vddc"][t >= cycles["t_en_core"]]
         found["vddc_min_after_en_core_v"] = float(vddc_after.min())
         check_cycles(cycles)
+        vb_hold(t, signals["vb_fast"], signals["lo_ready"], level, 1 / REFCLK_HZ)
     except MeasureError as error:
         failures.append(f"sequencer: {error}")
 

@@ -44,16 +44,23 @@ def figures(freq):
 
 
 def worst_stress(folder):
-    worst = None
+    """(worst of every device, its case, worst of the varactors alone) over the stress cases."""
+    worst, varactor_worst = None, None
     netlist = folder / "run.sp"
     device_list = [device for block in BLOCKS for device in stress.devices(netlist, block)]
+    varactors = [device for device in device_list if device.kind == "varactor"]
+    if not varactors:
+        raise MeasureError("the core netlist holds no varactor")
     for case in STRESS_CASES:
         plot = read_raw(folder / f"raw_{case}")[0]
         voltages = {name[2:-1]: wave for name, wave in plot.items() if name.startswith("v(")}
         found = stress.worst(device_list, voltages, plot["time"])
         if worst is None or found.share_pct > worst[0].share_pct:
             worst = (found, case)
-    return worst
+        found = stress.worst(varactors, voltages, plot["time"])
+        if varactor_worst is None or found.share_pct > varactor_worst.share_pct:
+            varactor_worst = found
+    return worst[0], worst[1], varactor_worst
 
 
 def main():
@@ -68,7 +75,7 @@ def main():
             print(f"tune: {case}: {error}", file=sys.stderr)
     try:
         result = figures(freq)
-        found, case = worst_stress(folder)
+        found, case, varactor = worst_stress(folder)
         result["elapsed_s"] = elapsed_seconds(folder / "run.log")
     except MeasureError as error:
         print(f"tune: {error}", file=sys.stderr)
@@ -76,6 +83,8 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     print(f"stress_pct = {found.share_pct:.6g}")
+    print(f"varactor_stress_pct = {varactor.share_pct:.6g}")
+    print(f"varactor_v = {varactor.volts:.6g}")
     print(f"tune: worst stress {found.share_pct:.1f} % in {case}: {found.device} ({found.model}) "
           f"{found.terminals} {found.volts:.3f} V of {found.rating:g} V", file=sys.stderr)
     return 1 if failed else 0

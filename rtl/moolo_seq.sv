@@ -26,7 +26,7 @@ module moolo_seq (
 
     localparam logic [2:0] LDO_CYCLES = 3'd4;
     localparam logic [2:0] REF_FAST_CYCLES = 3'd3;
-    localparam logic [2:0] VB_FAST_CYCLES = 3'd2;
+    localparam logic [2:0] VB_HOLD_CYCLES = 3'd7;
 
     logic [1:0] release_sync;
     logic [1:0] amp_sync;
@@ -62,7 +62,10 @@ module moolo_seq (
                     next_count = 3'd0;
                 end
             CORE_START:
-                if (amp_ok_synced) next_state = READY;
+                if (amp_ok_synced) begin
+                    next_state = READY;
+                    next_count = 3'd0;
+                end
             READY: ;
             default: begin
                 next_state = OFF;
@@ -85,6 +88,9 @@ module moolo_seq (
         end
 
     // Registered enables, decoded from the next state so they change with it and never glitch.
+    // VB_FAST stays on through CORE_START and the first cycles of READY: the tank's bias network
+    // settles with a time constant of about 100 ns after the start, and while VB_FAST is on that
+    // charge goes to the replica instead of moving VB and the LO frequency.
     always_ff @(posedge refclk or posedge pd)
         if (pd) begin
             en_ldo   <= 1'b0;
@@ -95,7 +101,7 @@ module moolo_seq (
             en_ldo   <= next_state != OFF;
             ref_fast <= next_state == LDO_START && next_count < REF_FAST_CYCLES;
             en_core  <= next_state == CORE_START || next_state == READY;
-            vb_fast  <= next_state == CORE_START && next_count < VB_FAST_CYCLES;
+            vb_fast  <= next_state == CORE_START || (next_state == READY && next_count < VB_HOLD_CYCLES);
         end
 
     assign lo_ready = state == READY && amp_ok_synced && en_core;

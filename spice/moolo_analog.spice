@@ -7,7 +7,7 @@ Xshift_en EN_LDO en_hv en_hvb VIN VDDL VSS moolo_lvlshift
 Xshift_fast REF_FAST fast_hv fast_hvb VIN VDDL VSS moolo_lvlshift
 
 * regulator and bias
-Xldo VIN VSS IBIAS nbias en_hv en_hvb fast_hv fast_hvb vddc moolo_ldo
+Xldo VIN VSS IBIAS nbias en_hv en_hvb fast_hv fast_hvb vddc vddc moolo_ldo
 Xbias vddc VSS nbias EN_CORE VB_FAST vb ndet moolo_bias
 
 * VCO and divider, transformers cross-coupled

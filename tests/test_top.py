@@ -26,7 +26,7 @@ def pulse(t, start, stop):
     return ramp(t, start) - ramp(t, stop)
 
 
-def run_signals(ldo_cycles=4, ref_cycles=3, vb_cycles=2, tank=0.3, f_lo=F_TANK / 2, qn_swing=0.81, ivin_ma=5.0):
+def run_signals(ldo_cycles=4, ref_cycles=3, vb_cycles=20, tank=0.3, f_lo=F_TANK / 2, qn_swing=0.81, ivin_ma=5.0):
     """Waveforms of a made-up top run: sequencer steps, a tank, the LO and the supplies."""
     t = np.concatenate((np.arange(0, T_READY, 1e-9), np.arange(T_READY, T_READY + 20e-9, 2e-12)))
     core = T_LDO + ldo_cycles * PERIOD
@@ -82,7 +82,6 @@ def test_known_run(folder):
     assert failures == []
     assert found["ldo_start_cycles"] == pytest.approx(4, abs=0.01)
     assert found["ref_fast_cycles"] == pytest.approx(3, abs=0.01)
-    assert found["vb_fast_cycles"] == pytest.approx(2, abs=0.01)
     assert found["ready_ns"] == pytest.approx(560.1 - 50.5, abs=0.01)
     assert found["f_lo_mhz"] == pytest.approx(1575.0, rel=1e-3)
     assert found["swing_pct"] == pytest.approx(90.0, abs=0.5)
@@ -96,7 +95,7 @@ def test_known_run(folder):
 
 
 def test_double_counted_refclk_fails(folder):
-    found, failures = measure(folder, ldo_cycles=2, ref_cycles=1, vb_cycles=1)
+    found, failures = measure(folder, ldo_cycles=2, ref_cycles=1)
     assert found["ldo_start_cycles"] == pytest.approx(2, abs=0.01)
     assert any("sequencer" in failure and "ldo_start" in failure for failure in failures)
 
@@ -135,6 +134,21 @@ def test_sequencer_cycles_follow_edges():
     with pytest.raises(MeasureError):
         top.sequencer_cycles(t, columns["v(en_ldo)"], inverted, columns["v(en_core)"], columns["v(vb_fast)"],
                              VDDL / 2, PERIOD)
+
+
+def test_vb_fast_low_at_ready_fails(folder):
+    found, failures = measure(folder, vb_cycles=1)
+    assert any("VB_FAST is low at LO_READY" in failure for failure in failures)
+
+
+def test_vb_hold_counts_from_ready():
+    t = np.linspace(0, 2e-6, 200001)
+    ready = VDDL * ramp(t, 600e-9)
+    held = VDDL * pulse(t, 400e-9, 600e-9 + 7 * PERIOD)
+    assert top.vb_hold(t, held, ready, VDDL / 2, PERIOD) == pytest.approx(7, abs=0.01)
+    assert top.vb_hold(t, VDDL * ramp(t, 400e-9), ready, VDDL / 2, PERIOD) is None
+    with pytest.raises(MeasureError):
+        top.vb_hold(t, VDDL * pulse(t, 400e-9, 500e-9), ready, VDDL / 2, PERIOD)
 
 
 def test_ready_ignores_a_flag_before_release():

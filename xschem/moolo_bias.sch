@@ -18,7 +18,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=EN_CORE}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=ENB}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VDDC}
 T {VDDL inputs on 5 V devices: VDDL reaches the 1.8 V rating} 40 -60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MENN1 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MENN1 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=EN_CORE}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=VSS}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 420 -130 0 0 {name=l17 lab=VDDC}
 C {lab_pin.sym} 380 -100 0 0 {name=l18 lab=VB_FAST}
 C {lab_pin.sym} 420 -70 0 0 {name=l19 lab=FASTB}
 C {lab_pin.sym} 420 -100 0 0 {name=l20 lab=VDDC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MFSN1 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MFSN1 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l21 lab=FASTB}
 C {lab_pin.sym} 380 0 0 0 {name=l22 lab=VB_FAST}
 C {lab_pin.sym} 420 30 0 0 {name=l23 lab=VSS}
@@ -123,12 +123,12 @@ C {lab_pin.sym} 580 850 0 0 {name=l75 lab=FAST}
 C {lab_pin.sym} 620 880 0 0 {name=l76 lab=VB}
 C {lab_pin.sym} 620 850 0 0 {name=l77 lab=VSS}
 T {lvt and wide: still on with VB near 0.8 V at ss_cold} 640 890 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 850 0 0 {name=MVBOFF W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 850 0 0 {name=MVBOFF W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 820 0 0 {name=l78 lab=VB}
 C {lab_pin.sym} 780 850 0 0 {name=l79 lab=ENB}
 C {lab_pin.sym} 820 880 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 820 850 0 0 {name=l81 lab=VSS}
-T {holds VB at 0 V while the core is off} 840 890 0 0 0.18 0.18 {}
+T {holds VB at 0 V while the core is off; weak, so the core current falls over about 100 ns and the LDO is not left with a sudden load release} 840 890 0 0 0.18 0.18 {}
 T {IBIAS copy for the detector} 0 1700 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1850 0 0 {name=MCOPY W=5 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1820 0 0 {name=l82 lab=PDIODE}
@@ -136,7 +136,7 @@ C {lab_pin.sym} -20 1850 0 0 {name=l83 lab=NBIAS}
 C {lab_pin.sym} 20 1880 0 0 {name=l84 lab=CSW}
 C {lab_pin.sym} 20 1850 0 0 {name=l85 lab=VSS}
 T {unit of the LDO input diode} 40 1890 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1850 0 0 {name=MCSW W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1850 0 0 {name=MCSW W=10 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 1820 0 0 {name=l86 lab=CSW}
 C {lab_pin.sym} 180 1850 0 0 {name=l87 lab=EN}
 C {lab_pin.sym} 220 1880 0 0 {name=l88 lab=VSS}
@@ -169,3 +169,4 @@ C {lab_pin.sym} 1220 1820 0 0 {name=l106 lab=NDET}
 C {lab_pin.sym} 1180 1850 0 0 {name=l107 lab=ENB}
 C {lab_pin.sym} 1220 1880 0 0 {name=l108 lab=VSS}
 C {lab_pin.sym} 1220 1850 0 0 {name=l109 lab=VSS}
+T {fully-on 5 V nfets are 2 um long, since shorter ones give negative thermal noise in the kit model} 40 -300 0 0 0.18 0.18 {}

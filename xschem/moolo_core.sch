@@ -226,8 +226,8 @@ C {lab_pin.sym} 1420 1430 0 0 {name=l135 lab=NB0}
 C {lab_pin.sym} 1380 1400 0 0 {name=l136 lab=CODE0}
 C {lab_pin.sym} 1420 1370 0 0 {name=l137 lab=VDDC}
 C {lab_pin.sym} 1420 1400 0 0 {name=l138 lab=VDDC}
-T {drivers on VDDC; the VDDL input lands on 5 V devices, since VDDL reaches the 1.8 V rating} 1440 1440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1600 0 0 {name=MI1N0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {drivers on VDDC; the VDDL input lands on 5 V devices, since VDDL reaches the 1.8 V rating, and their nfets are 2 um long, since shorter ones give negative thermal noise in the kit model} 1440 1440 0 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1600 0 0 {name=MI1N0 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 1570 0 0 {name=l139 lab=NB0}
 C {lab_pin.sym} 1380 1600 0 0 {name=l140 lab=CODE0}
 C {lab_pin.sym} 1420 1630 0 0 {name=l141 lab=VSS}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 1420 1930 0 0 {name=l175 lab=NB1}
 C {lab_pin.sym} 1380 1900 0 0 {name=l176 lab=CODE1}
 C {lab_pin.sym} 1420 1870 0 0 {name=l177 lab=VDDC}
 C {lab_pin.sym} 1420 1900 0 0 {name=l178 lab=VDDC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 2100 0 0 {name=MI1N1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 2100 0 0 {name=MI1N1 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 2070 0 0 {name=l179 lab=NB1}
 C {lab_pin.sym} 1380 2100 0 0 {name=l180 lab=CODE1}
 C {lab_pin.sym} 1420 2130 0 0 {name=l181 lab=VSS}
@@ -329,7 +329,7 @@ C {lab_pin.sym} 1420 2430 0 0 {name=l215 lab=NB2}
 C {lab_pin.sym} 1380 2400 0 0 {name=l216 lab=CODE2}
 C {lab_pin.sym} 1420 2370 0 0 {name=l217 lab=VDDC}
 C {lab_pin.sym} 1420 2400 0 0 {name=l218 lab=VDDC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 2600 0 0 {name=MI1N2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 2600 0 0 {name=MI1N2 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 2570 0 0 {name=l219 lab=NB2}
 C {lab_pin.sym} 1380 2600 0 0 {name=l220 lab=CODE2}
 C {lab_pin.sym} 1420 2630 0 0 {name=l221 lab=VSS}
@@ -380,7 +380,7 @@ C {lab_pin.sym} 1420 2930 0 0 {name=l255 lab=NB3}
 C {lab_pin.sym} 1380 2900 0 0 {name=l256 lab=CODE3}
 C {lab_pin.sym} 1420 2870 0 0 {name=l257 lab=VDDC}
 C {lab_pin.sym} 1420 2900 0 0 {name=l258 lab=VDDC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3100 0 0 {name=MI1N3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3100 0 0 {name=MI1N3 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 3070 0 0 {name=l259 lab=NB3}
 C {lab_pin.sym} 1380 3100 0 0 {name=l260 lab=CODE3}
 C {lab_pin.sym} 1420 3130 0 0 {name=l261 lab=VSS}
@@ -431,7 +431,7 @@ C {lab_pin.sym} 1420 3430 0 0 {name=l295 lab=NB4}
 C {lab_pin.sym} 1380 3400 0 0 {name=l296 lab=CODE4}
 C {lab_pin.sym} 1420 3370 0 0 {name=l297 lab=VDDC}
 C {lab_pin.sym} 1420 3400 0 0 {name=l298 lab=VDDC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3600 0 0 {name=MI1N4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3600 0 0 {name=MI1N4 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 3570 0 0 {name=l299 lab=NB4}
 C {lab_pin.sym} 1380 3600 0 0 {name=l300 lab=CODE4}
 C {lab_pin.sym} 1420 3630 0 0 {name=l301 lab=VSS}
@@ -482,7 +482,7 @@ C {lab_pin.sym} 1420 3930 0 0 {name=l335 lab=NB5}
 C {lab_pin.sym} 1380 3900 0 0 {name=l336 lab=CODE5}
 C {lab_pin.sym} 1420 3870 0 0 {name=l337 lab=VDDC}
 C {lab_pin.sym} 1420 3900 0 0 {name=l338 lab=VDDC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 4100 0 0 {name=MI1N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 4100 0 0 {name=MI1N5 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 4070 0 0 {name=l339 lab=NB5}
 C {lab_pin.sym} 1380 4100 0 0 {name=l340 lab=CODE5}
 C {lab_pin.sym} 1420 4130 0 0 {name=l341 lab=VSS}
@@ -533,7 +533,7 @@ C {lab_pin.sym} 1420 4430 0 0 {name=l375 lab=NB6}
 C {lab_pin.sym} 1380 4400 0 0 {name=l376 lab=CODE6}
 C {lab_pin.sym} 1420 4370 0 0 {name=l377 lab=VDDC}
 C {lab_pin.sym} 1420 4400 0 0 {name=l378 lab=VDDC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 4600 0 0 {name=MI1N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 4600 0 0 {name=MI1N6 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 4570 0 0 {name=l379 lab=NB6}
 C {lab_pin.sym} 1380 4600 0 0 {name=l380 lab=CODE6}
 C {lab_pin.sym} 1420 4630 0 0 {name=l381 lab=VSS}
@@ -584,7 +584,7 @@ C {lab_pin.sym} 1420 4930 0 0 {name=l415 lab=NB7}
 C {lab_pin.sym} 1380 4900 0 0 {name=l416 lab=CODE7}
 C {lab_pin.sym} 1420 4870 0 0 {name=l417 lab=VDDC}
 C {lab_pin.sym} 1420 4900 0 0 {name=l418 lab=VDDC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 5100 0 0 {name=MI1N7 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 5100 0 0 {name=MI1N7 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 5070 0 0 {name=l419 lab=NB7}
 C {lab_pin.sym} 1380 5100 0 0 {name=l420 lab=CODE7}
 C {lab_pin.sym} 1420 5130 0 0 {name=l421 lab=VSS}

@@ -20,7 +20,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=ENB}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDDC}
 T {EN is VDDL-level, re-levelled by 5 V devices, since VDDL reaches the 1.8 V rating} 40 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MNEN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MNEN1 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=VSS}
@@ -103,24 +103,24 @@ C {lab_pin.sym} 450 -30 0 0 {name=l60 lab=VG0}
 C {lab_pin.sym} 450 30 0 0 {name=l61 lab=GB}
 C {lab_pin.sym} 430 0 0 0 {name=l62 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MD1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l63 lab=VDDC}
+C {lab_pin.sym} 620 -30 0 0 {name=l63 lab=FD}
 C {lab_pin.sym} 580 0 0 0 {name=l64 lab=GA}
 C {lab_pin.sym} 620 30 0 0 {name=l65 lab=HOLD}
 C {lab_pin.sym} 620 0 0 0 {name=l66 lab=VSS}
 T {low current density for detection gain, about 6 fF of gate} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=MD2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 -30 0 0 {name=l67 lab=VDDC}
+C {lab_pin.sym} 770 -30 0 0 {name=l67 lab=FD}
 C {lab_pin.sym} 730 0 0 0 {name=l68 lab=GB}
 C {lab_pin.sym} 770 30 0 0 {name=l69 lab=HOLD}
 C {lab_pin.sym} 770 0 0 0 {name=l70 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MR1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l71 lab=VDDC}
+C {lab_pin.sym} 920 -30 0 0 {name=l71 lab=FD}
 C {lab_pin.sym} 880 0 0 0 {name=l72 lab=VG0}
 C {lab_pin.sym} 920 30 0 0 {name=l73 lab=REF}
 C {lab_pin.sym} 920 0 0 0 {name=l74 lab=VSS}
 T {replica of the followers at zero amplitude} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 0 0 0 {name=MR2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1070 -30 0 0 {name=l75 lab=VDDC}
+C {lab_pin.sym} 1070 -30 0 0 {name=l75 lab=FD}
 C {lab_pin.sym} 1030 0 0 0 {name=l76 lab=VG0}
 C {lab_pin.sym} 1070 30 0 0 {name=l77 lab=REF}
 C {lab_pin.sym} 1070 0 0 0 {name=l78 lab=VSS}
@@ -229,12 +229,12 @@ C {lab_pin.sym} 170 720 0 0 {name=l149 lab=VDDL}
 C {lab_pin.sym} 130 750 0 0 {name=l150 lab=CMP}
 C {lab_pin.sym} 170 780 0 0 {name=l151 lab=NOK}
 C {lab_pin.sym} 170 750 0 0 {name=l152 lab=VDDL}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 850 0 0 {name=MOC W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 850 0 0 {name=MOC W=2 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 820 0 0 {name=l153 lab=NOK}
 C {lab_pin.sym} -20 850 0 0 {name=l154 lab=CMP}
 C {lab_pin.sym} 20 880 0 0 {name=l155 lab=NX}
 C {lab_pin.sym} 20 850 0 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 950 0 0 {name=MOD W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 950 0 0 {name=MOD W=2 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 920 0 0 {name=l157 lab=NX}
 C {lab_pin.sym} -20 950 0 0 {name=l158 lab=EN}
 C {lab_pin.sym} 20 980 0 0 {name=l159 lab=VSS}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 320 720 0 0 {name=l161 lab=VDDL}
 C {lab_pin.sym} 280 750 0 0 {name=l162 lab=NOK}
 C {lab_pin.sym} 320 780 0 0 {name=l163 lab=AMP_OK}
 C {lab_pin.sym} 320 750 0 0 {name=l164 lab=VDDL}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 850 0 0 {name=MNOUT W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 850 0 0 {name=MNOUT W=2 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 820 0 0 {name=l165 lab=AMP_OK}
 C {lab_pin.sym} 280 850 0 0 {name=l166 lab=NOK}
 C {lab_pin.sym} 320 880 0 0 {name=l167 lab=VSS}
@@ -253,3 +253,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -400 0 0 {name=CEB W=4 L=4 MF=1 model=cap
 C {lab_pin.sym} -300 -430 0 0 {name=lceb1 lab=ENB}
 C {lab_pin.sym} -300 -370 0 0 {name=lceb2 lab=VSS}
 T {absorbs the feedthrough of the VDDL edge} -260 -360 0 0 0.18 0.18 {}
+T {fully-on 5 V nfets are 2 um long, since shorter ones give negative thermal noise in the kit model} 40 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 -150 0 0 {name=MFD W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1170 -180 0 0 {name=l300 lab=VDDC}
+C {lab_pin.sym} 1130 -150 0 0 {name=l301 lab=ENB}
+C {lab_pin.sym} 1170 -120 0 0 {name=l302 lab=FD}
+C {lab_pin.sym} 1170 -150 0 0 {name=l303 lab=VDDC}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -150 0 0 {name=MFDOFF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1370 -180 0 0 {name=l304 lab=FD}
+C {lab_pin.sym} 1330 -150 0 0 {name=l305 lab=ENB}
+C {lab_pin.sym} 1370 -120 0 0 {name=l306 lab=VSS}
+C {lab_pin.sym} 1370 -150 0 0 {name=l307 lab=VSS}
+T {follower drains to ground while EN is low: the tank can still ring below ground at the gates after the disable, and this keeps the followers inside the 1.8 V rating} 1240 -90 0 0 0.2 0.2 {}

@@ -13,6 +13,7 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=ENB}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=FAST}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=FASTB}
 C {opin.sym} -400 320 0 0 {name=p9 lab=VDDC}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=SENSE}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=20 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ENB}
@@ -96,11 +97,11 @@ C {lab_pin.sym} 1980 800 0 0 {name=l56 lab=END}
 C {lab_pin.sym} 2020 830 0 0 {name=l57 lab=PG}
 C {lab_pin.sym} 2020 800 0 0 {name=l58 lab=VIN}
 T {p mirror off in power-down and until END} 2040 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R3 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R3 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l59 lab=EN}
 C {lab_pin.sym} 0 1230 0 0 {name=l60 lab=END}
 C {lab_pin.sym} -20 1200 0 0 {name=l61 lab=VSS}
-T {END follows EN about 20 ns late, after the pin has discharged into M3} 40 1250 0 0 0.2 0.2 {}
+T {END follows EN about 50 ns late, so the NCAS kick outlasts the shifter's slow ENB fall at ss_hot} 40 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 500 1170 0 0 {name=l62 lab=END}
 C {lab_pin.sym} 500 1230 0 0 {name=l63 lab=VSS}
@@ -273,20 +274,20 @@ C {lab_pin.sym} 980 3600 0 0 {name=l180 lab=PGATE}
 C {lab_pin.sym} 1020 3630 0 0 {name=l181 lab=VDDC}
 C {lab_pin.sym} 1020 3600 0 0 {name=l182 lab=VIN}
 T {pass device, wide for a small gate swing over the load step} 1040 3650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 3600 0 0 {name=R7 W=1 L=17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 3600 0 0 {name=R7 W=1 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 3570 0 0 {name=l183 lab=PGATE}
 C {lab_pin.sym} 1500 3630 0 0 {name=l184 lab=NZ}
 C {lab_pin.sym} 1480 3600 0 0 {name=l185 lab=VSS}
-T {nulling resistor} 1540 3650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3600 0 0 {name=C3 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {nulling resistor, short enough for 45 deg at 7 mA} 1540 3650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3600 0 0 {name=C3 W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2000 3570 0 0 {name=l186 lab=NZ}
 C {lab_pin.sym} 2000 3630 0 0 {name=l187 lab=VDDC}
-T {Miller capacitor} 2040 3650 0 0 0.2 0.2 {}
+T {Miller capacitor, sized for 45 deg with no load} 2040 3650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 4000 0 0 {name=R8 W=3 L=18.35 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 3970 0 0 {name=l188 lab=VDDC}
+C {lab_pin.sym} 0 3970 0 0 {name=l188 lab=SENSE}
 C {lab_pin.sym} 0 4030 0 0 {name=l189 lab=FB}
 C {lab_pin.sym} -20 4000 0 0 {name=l190 lab=VSS}
-T {feedback, about 140 uA, sets the no-load pole; trimmed for 1.800 V at tt} 40 4050 0 0 0.2 0.2 {}
+T {feedback, about 140 uA, trimmed for 1.800 V at tt; its top is the SENSE pin, so a testbench can open the loop} 40 4050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 4000 0 0 {name=R9 W=3 L=100.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 3970 0 0 {name=l191 lab=FB}
 C {lab_pin.sym} 500 4030 0 0 {name=l192 lab=VSS}
@@ -301,3 +302,15 @@ C {lab_pin.sym} 1480 4000 0 0 {name=l197 lab=VDDC}
 C {lab_pin.sym} 1520 4030 0 0 {name=l198 lab=VSS}
 C {lab_pin.sym} 1520 4000 0 0 {name=l199 lab=VSS}
 T {decoupling, MOS} 1540 4050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 4000 0 0 {name=M42 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 3970 0 0 {name=l200 lab=NCAS}
+C {lab_pin.sym} 1980 4000 0 0 {name=l201 lab=NCAS}
+C {lab_pin.sym} 2020 4030 0 0 {name=l202 lab=NBIAS}
+C {lab_pin.sym} 2020 4000 0 0 {name=l203 lab=VIN}
+T {start-up: with the bias off, IBIAS lifts NBIAS over NCAS and this pulls NCAS up; off once NCAS sits above NBIAS} 2040 4050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4400 0 0 {name=M43 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 4370 0 0 {name=l204 lab=VBUF}
+C {lab_pin.sym} -20 4400 0 0 {name=l205 lab=FAST}
+C {lab_pin.sym} 20 4430 0 0 {name=l206 lab=VREF}
+C {lab_pin.sym} 20 4400 0 0 {name=l207 lab=VSS}
+T {n half of the R6 short: M32 alone is weak while VBUF is still low at ss_hot; off once running} 40 4450 0 0 0.2 0.2 {}

@@ -38,5 +38,8 @@ T {FASTB} -75 114 0 0 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=VDDC dir=out}
 L 4 80 20 120 20 {}
 T {VDDC} 75 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=SENSE dir=in}
+L 4 80 40 120 40 {}
+T {SENSE} 75 34 0 1 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.25 0.25 {}
 T {@name} -60 165 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=ENB}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDDC}
 T {EN is VDDL-level, re-levelled on 5 V devices, since VDDL reaches the 1.8 V rating} 40 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MNEN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MNEN1 W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=VSS}
@@ -197,6 +197,12 @@ C {lab_pin.sym} 670 570 0 0 {name=l128 lab=STP}
 C {lab_pin.sym} 630 600 0 0 {name=l129 lab=ENI}
 C {lab_pin.sym} 670 630 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} 670 600 0 0 {name=l131 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 650 700 0 0 {name=MNNPK W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 670 670 0 0 {name=l200 lab=STP}
+C {lab_pin.sym} 630 700 0 0 {name=l201 lab=ENB}
+C {lab_pin.sym} 670 730 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 670 700 0 0 {name=l203 lab=VSS}
+T {holds the stack node at ground while EN is low, or the fast ENI edge pulls it below ground} 500 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 950 400 0 0 {name=MPOP W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 970 370 0 0 {name=l132 lab=VDDC}
 C {lab_pin.sym} 930 400 0 0 {name=l133 lab=CP}
@@ -228,6 +234,11 @@ C {lab_pin.sym} 1070 570 0 0 {name=l152 lab=STN}
 C {lab_pin.sym} 1030 600 0 0 {name=l153 lab=ENI}
 C {lab_pin.sym} 1070 630 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} 1070 600 0 0 {name=l155 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 700 0 0 {name=MNNNK W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1070 670 0 0 {name=l204 lab=STN}
+C {lab_pin.sym} 1030 700 0 0 {name=l205 lab=ENB}
+C {lab_pin.sym} 1070 730 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 1070 700 0 0 {name=l207 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 400 0 0 {name=MPON W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 370 0 0 {name=l156 lab=VDDC}
 C {lab_pin.sym} 1330 400 0 0 {name=l157 lab=CN}
@@ -242,3 +253,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -400 0 0 {name=CEB W=4 L=4 MF=1 model=cap
 C {lab_pin.sym} -300 -430 0 0 {name=lceb1 lab=ENB}
 C {lab_pin.sym} -300 -370 0 0 {name=lceb2 lab=VSS}
 T {absorbs the feedthrough of the VDDL edge} -260 -360 0 0 0.18 0.18 {}
+T {fully-on 5 V nfet 2 um long, since shorter ones give negative thermal noise in the kit model} -260 -330 0 0 0.18 0.18 {}

@@ -16,18 +16,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=INB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDL}
 T {input inverter on VDDL, 5 V devices since VDDL reaches the 1.8 V rating} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=M2 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=M2 W=2 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=INB}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=M3 W=10 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=M3 W=40 L=2 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=LA}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} 1020 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=VSS}
 T {pull-down, 2x margin at VGS 1.6 V, -40 C} 1040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=M4 W=10 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=M4 W=40 L=2 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l13 lab=LB}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=INB}
 C {lab_pin.sym} 1520 30 0 0 {name=l15 lab=VSS}
@@ -49,7 +49,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l26 lab=IN}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=LA}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=VIN}
 T {keeper pulls LA up with VDDL absent; a single 20 um device, since the models stop at 20 um and a node between two in series floats} 40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 600 0 0 {name=M13 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 600 0 0 {name=M13 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l49 lab=LB}
 C {lab_pin.sym} 480 600 0 0 {name=l50 lab=LA}
 C {lab_pin.sym} 520 630 0 0 {name=l51 lab=VSS}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 480 400 0 0 {name=l30 lab=LA}
 C {lab_pin.sym} 520 430 0 0 {name=l31 lab=OUT}
 C {lab_pin.sym} 520 400 0 0 {name=l32 lab=VIN}
 T {output buffer} 540 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 400 0 0 {name=M9 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 400 0 0 {name=M9 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l33 lab=OUT}
 C {lab_pin.sym} 980 400 0 0 {name=l34 lab=LA}
 C {lab_pin.sym} 1020 430 0 0 {name=l35 lab=VSS}
@@ -71,8 +71,9 @@ C {lab_pin.sym} 1520 370 0 0 {name=l37 lab=VIN}
 C {lab_pin.sym} 1480 400 0 0 {name=l38 lab=LB}
 C {lab_pin.sym} 1520 430 0 0 {name=l39 lab=OUTB}
 C {lab_pin.sym} 1520 400 0 0 {name=l40 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 400 0 0 {name=M11 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 400 0 0 {name=M11 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l41 lab=OUTB}
 C {lab_pin.sym} 1980 400 0 0 {name=l42 lab=LB}
 C {lab_pin.sym} 2020 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 2020 400 0 0 {name=l44 lab=VSS}
+T {5 V nfets that sit fully on are 2 um long, 4 um with the gate at VIN, because shorter ones give negative thermal noise in the kit model and void .noise} 1040 700 0 0 0.2 0.2 {}
