@@ -10,11 +10,11 @@ moolo push: LO frequency at VIN 3.0 and 3.6 V, each from its own settled operati
 .param tstop=150n
 .csparam tstop={tstop}
 
-* VIN through the package, IBIAS from the chip's generator on the same supply
+* VIN through the package, swept; the chip's IBIAS generator stays on the corner's supply
 Vvin vin_src 0 {vin}
 Xfeed vin_src vin moolo_vin_feed
 Vvddl vddl 0 {vddl}
-Vgen gen_sup 0 {vin}
+Vgen gen_sup 0 {vdd}
 Xgen ibias gen_sup moolo_ibias_gen
 
 * LDO and core enabled, both fast-start switches open

@@ -2,31 +2,17 @@
 restart in ngspice with the sequencer in d_cosim, and the enable shifters at VIN 3.6 V with VDDL 1.60 V."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas import raw, top, wake  # noqa: E402
+from meas import raw, runs, wake  # noqa: E402
 from meas.waves import MeasureError  # noqa: E402
 
 RTL = [ROOT / "rtl/moolo_seq.sv"]
 MINUTES = 45
-
-
-def run(command, folder, log, minutes=MINUTES):
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasureError(f"{command[0]} did not run: {error}") from None
-    text = done.stdout + done.stderr
-    (folder / log).write_text(text)
-    faults = [line.strip() for line in text.splitlines() if top.FAILURE.search(line)]
-    if done.returncode != 0 or faults:
-        raise MeasureError(f"{' '.join(command[:2])} failed ({', '.join(faults[:2]) or done.returncode}); see {log}")
-    return text
 
 
 def deck(folder, body, name, header, netlist):
@@ -54,17 +40,21 @@ def main():
     found, failures = {}, []
     cpu = 0.0
     try:
-        run(["iverilog", "-g2012", "-o", "seq_phase.vvp", *map(str, RTL), str(ROOT / "benches/wake/seq_phase.sv")],
-            folder, "iverilog_phase.log")
-        run(["iverilog", "-g2012", "-o", "moolo_seq_cosim.vvp", *map(str, RTL),
-             str(ROOT / "benches/common/moolo_seq_cosim.sv")], folder, "iverilog_cosim.log")
-        latencies = wake.icarus_latencies(run(["vvp", "-n", "seq_phase.vvp"], folder, "seq_phase.log"))
+        runs.run(["iverilog", "-g2012", "-o", "seq_phase.vvp", *map(str, RTL), str(ROOT / "benches/wake/seq_phase.sv")],
+                 folder, "iverilog_phase.log", "iverilog (phase sweep)", MINUTES)
+        runs.run(["iverilog", "-g2012", "-o", "moolo_seq_cosim.vvp", *map(str, RTL),
+                  str(ROOT / "benches/common/moolo_seq_cosim.sv")], folder, "iverilog_cosim.log", "iverilog (d_cosim)",
+                 MINUTES)
+        sweep = runs.run(["vvp", "-n", "seq_phase.vvp"], folder, "seq_phase.log", "the phase sweep", MINUTES)
+        latencies = wake.icarus_latencies(sweep)
 
-        run(["ngspice", "-b", deck(folder, "shifter.sp", "shifter.sp", header, netlist)], folder, "shifter.log")
+        runs.run(["ngspice", "-b", deck(folder, "shifter.sp", "shifter.sp", header, netlist)], folder, "shifter.log",
+                 "ngspice (shifters)", MINUTES)
         cpu += raw.elapsed_seconds(folder / "shifter.log")
         found.update(wake.shifter_figures(raw.read_wrdata(folder / "shifter.txt", wake.SHIFTER_COLUMNS), 3.6, 1.6))
 
-        run(["ngspice", "-b", deck(folder, "wake.sp", "run.sp", header, netlist)], folder, "run.log")
+        runs.run(["ngspice", "-b", deck(folder, "wake.sp", "run.sp", header, netlist)], folder, "run.log",
+                 "ngspice (wake)", MINUTES)
         cpu += raw.elapsed_seconds(folder / "run.log")
         figures, failures = wake.figures(folder, vddl, latencies)
         found.update(figures)
@@ -72,14 +62,7 @@ def main():
         failures.append(str(error))
     found["cpu_s"] = cpu
 
-    for name, value in found.items():
-        if isinstance(value, str):
-            print(f"{name}: {value}")
-        else:
-            print(f"{name} = {value:.6g}")
-    for failure in failures:
-        print(f"wake failed: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return runs.report("wake", found, failures)
 
 
 if __name__ == "__main__":

@@ -34,48 +34,74 @@ Operation
 ---------
 
 PD low starts the sequencer: after its two-flop synchroniser it enables the LDO with the VREF
-filter shorted for 3 REFCLK cycles, enables the core after 4 cycles with the VB filter shorted for
-2 cycles, and raises LO_READY once the synchronised amplitude flag is high. At tt the LO is ready
-566 ns after PD falls.
+filter shorted for 3 REFCLK cycles, and enables the core after 4 cycles with the VB filter shorted.
+VB_FAST stays on through CORE_START and for 7 cycles after LO_READY, because the tank's bias network
+goes on moving charge into VB for a few hundred ns after the start and the LO moves with VB. LO_READY
+rises once the synchronised amplitude flag is high. PD high drops every enable at once, even with
+REFCLK stopped.
 
 The pair's gate bias VB comes from a replica of one side of the stack in series (load resistors,
 an lvt latch device and a pair finger), so the pair's drain sits near its gate voltage at every
-corner and the oscillation sets its own current. The core's receivers of VDDL signals are 5 V
-devices, because VDDL reaches 1.95 V, the 1.8 V devices' rating.
+corner and the oscillation sets its own current. VB is pulled to 0 V through a weak device when the
+core is disabled, so the core's current falls over about 100 ns and the LDO is never left with a
+sudden load release. The amplitude detector compares the peak of the gates with a replica at zero
+amplitude; while EN_CORE is low its hold node and comparator are cleared and its followers lose
+their drain supply, so a PD pulse from steady state restarts it cleanly. Every receiver of a VDDL
+signal is a 5 V device, because VDDL reaches 1.95 V, the 1.8 V devices' rating, and every 5 V nfet
+that sits fully on is at least 2 um long, so the kit's noise model stays positive in .noise.
+
+In power-down the LDO disconnects the IBIAS input, and the pin rests at the generator's compliance.
+The whole macro then draws well under a nanoampere from VIN and IBIAS together.
 
 Figures
 -------
 
-Runs: the ``signoff run`` of ``.ci/run`` on a clean clone of the commit that adds this sheet, which
-ran each bench at each corner and 30 fixed-seed mismatch samples of quad at tt. The ss_hot top run
-gives no figure there (see below); its 627 ns and 106 % are from the same run's post log.
+Runs: the ``signoff run`` of ``.ci/run`` on a clean clone of the commit that brings this sheet,
+which ran each bench at each corner and 30 fixed-seed mismatch samples of quad at tt. Phase noise
+is an estimate from .noise at the operating point and the LTI expression, as ngspice has no
+periodic noise analysis.
 
 ==========================================  ====================  ===================  ==========
 Figure                                      Value                 Limit                Source
 ==========================================  ====================  ===================  ==========
-LO at code 128, VCTRL 0.9 V, tt (top)       1555.0 MHz            1543.9 to 1606.9     schematic
+LO at code 128, VCTRL 0.9 V, tt (top)       1555.7 MHz            1543.9 to 1606.9     schematic
 PD release to LO_READY (top)                566 to 627 ns         at most 1000 ns      schematic
-least LO swing over VDDC (top)              105.3 to 108.0 %      at least 90 %        schematic
-VIN current at tt, LO running (top)         6.87 mA               at most 7 mA         schematic
-device stress, power-down to LO (top)       96.9 to 101.3 %       at most 100 %        schematic
+least LO swing over VDDC (top)              105.3 to 107.9 %      at least 90 %        schematic
+VIN current at tt, LO running (top)         6.90 mA               at most 7 mA         schematic
+device stress, power-down to LO (top)       96.6 to 97.9 %        at most 100 %        schematic
 lowest LO, code 255 (tune)                  1.247 to 1.490 GHz    at most 1.50 GHz     schematic
-highest LO, code 0 (tune)                   1.846 to 2.045 GHz    at least 1.65 GHz    schematic
-codes 127 and 128 overlap (tune)            27.6 to 67.2 MHz      at least 0           schematic
+highest LO, code 0 (tune)                   1.846 to 2.044 GHz    at least 1.65 GHz    schematic
+codes 127 and 128 overlap (tune)            27.6 to 67.3 MHz      at least 0           schematic
 device stress in the core (tune)            95.6 to 96.8 %        at most 100 %        schematic
-Kvco at VCTRL 0.3, 0.9, 1.5 V (tune)        3.5 to 57 MHz/V       plan: 20 to 60       schematic
-enable to 90 % amplitude (start)            37 to 102 ns          at most 150 ns       schematic
-in-phase share of the tank (start)          0.05 %                at most 1 %          schematic
-quadrature error (quad)                     0.003 to 0.021 deg    at most 3 deg        schematic
+varactor gate to well (tune)                90.8 to 95.2 %        at most 100 %        schematic
+phase noise at 1 MHz (pn)                   -114.6 to -109.4      at most -108 dBc/Hz  schematic
+                                            dBc/Hz                (stretch -114)
+df/dVB at the LO (pn)                       -430 to +49 MHz/V                          schematic
+df/dVDDC at the LO (pn)                     -38 to +12 MHz/V      plan: 30 MHz/V       schematic
+enable to 90 % amplitude (start)            39 to 107 ns          at most 150 ns       schematic
+in-phase share of the tank (start)          0.052 to 0.055 %      at most 1 %          schematic
+quadrature error (quad)                     0.003 to 0.020 deg    at most 3 deg        schematic
 duty (quad)                                 49.5 to 51.1 %        48 to 52 %           schematic
-quadrature error, 30 samples at tt (quad)   0.46 to 3.72 deg      at most 3 deg        schematic
-duty, 30 samples at tt (quad)               49.86 to 51.22 %      48 to 52 %           schematic
+quadrature error, 30 samples at tt (quad)   0.37 to 3.10 deg      at most 3 deg        schematic
+duty, 30 samples at tt (quad)               49.63 to 51.55 %      48 to 52 %           schematic
+pushing, VIN 3.0 to 3.6 V (push)            PUSHRANGE             at most 500 kHz      schematic
+PD release to LO_READY, worst phase (wake)  651 to 701 ns         at most 1000 ns      schematic
+VDDC lowest after EN_CORE (wake)            1.658 to 1.736 V      project: 1.71 V      schematic
+LO after LO_READY against steady (wake)     0.07 to 2.06 MHz      project: 1 MHz       schematic
+amplitude when AMP_OK rises (wake)          85.9 to 94.5 %        project: 70 %        schematic
+device stress through a PD pulse (wake)     97.1 to 99.4 %        at most 100 %        schematic
+power-down current, VIN and IBIAS (pd)      0.22 to 0.63 nA       at most 2 uA         schematic
+LDO phase margin, 0 and 7 mA (ldo_ac)       51.6 to 83.6 deg      at least 45 deg      schematic
+LDO gain margin, 0 and 7 mA (ldo_ac)        15.2 to 36.0 dB       at least 10 dB       schematic
+LDO phase margin, core as load (ldo_ac)     76.8 to 112.0 deg     project: 45 deg      schematic
 ==========================================  ====================  ===================  ==========
 
-The device stress at ff_hot (101.3 %), the ss_hot top run, whose VDDC and VB at LO_READY are more
-than 1 % from their settled values, and the quadrature error over mismatch miss their limits and
-stand in ``signoff/pending``. Outside sign-off, the same 30 samples at ss_cold gave 7.49 deg and a
-52.27 % duty. Phase noise, pushing, wake-up, power-down current and the LDO's loop margins
-have no sign-off bench yet.
+The wake figure is the sequencer's PD latency at the worst REFCLK phase (3 cycles, Icarus), LDO_START
+(4 cycles, or the LDO's own start if longer), EN_CORE to AMP_OK on transistors and the AMP_OK
+latency at the worst phase (3 cycles), the worse of a cold start and a restart after a 30 ns PD
+pulse. The quadrature error over mismatch, VDDC's dip after EN_CORE and the LO's drift after
+LO_READY at ss_cold miss their limits and stand in ``signoff/pending``. The model, the sequencer's
+self-checking bench and its flow are not built yet.
 
 Start-up and current
 --------------------

@@ -46,7 +46,9 @@ Negative thermal noise of fully-on 5 V nfets (review finding DR13)
   single devices at all five corners showed it at L = 0.5 um from VGS = 1.95 V and at L = 1 um at
   3.3 V, and at L = 2 um with W of 2 um or more at 3.6 V and -40 C; L = 4 um stayed positive
   everywhere. Fix: fully-on 5 V nfets are 2 um long, and 4 um where the gate sits at VIN (shifter
-  output stages), with widths raised to keep their drive. pn then ran at all five corners.
+  output stages), with widths raised to keep their drive. pn then ran at all five corners. The cost
+  is speed: the shifters' delay at VIN 3.6 V and VDDL 1.60 V went from about 3 ns to 15 to 21 ns
+  over the corners (wake), still well inside LDO_START.
 
 LDO stuck in its zero-current state
   With a 0.3 mA load stepping to 6.5 mA at EN_CORE (LDO block bench), the LDO never started at

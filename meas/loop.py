@@ -6,12 +6,11 @@ loop gain of each circuit: the LDO with a load current, and the LDO with the cor
 """
 
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from . import post
+from . import post, runs
 from .raw import elapsed_seconds, read_raw, read_wrdata
 from .waves import MeasureError
 
@@ -24,9 +23,6 @@ TANK_QUIET_V = 0.01
 # while a dead or railed LDO sits a volt or more away.
 SHIFT_LIMIT_V = 0.1
 MINUTES = 10
-
-FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                     r"interrupted due to error|Timestep too small|Transient op|stepping failed", re.M)
 
 
 def loop_gain(tv, ti):
@@ -131,17 +127,8 @@ def run_seeded(folder, deck):
     """The deck's loop branch in a second ngspice; its log text. A fallback or an error fails."""
     for name in LOOPS.values():
         (folder / name).unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", "-D", "loop_seeded", deck], cwd=folder, capture_output=True,
-                              text=True, timeout=60 * MINUTES)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasureError(f"the seeded loop run did not run: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "seeded.log").write_text(log)
-    faults = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or faults:
-        raise MeasureError(f"the seeded loop run failed ({', '.join(faults[:2]) or done.returncode}); see seeded.log")
-    return log
+    return runs.run(["ngspice", "-b", "-D", "loop_seeded", deck], folder, "seeded.log", "the seeded loop run", MINUTES,
+                    fallback_fails=True)
 
 
 def printed(log, name):

@@ -2,13 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import osc, raw, stress
+from . import osc, raw, runs, stress
 from .waves import MeasureError, average, crossings, window
 
 REFCLK_HZ = 16.368e6
@@ -19,9 +18,6 @@ TANK_MIN_V = 0.1
 SETTLE_LIMIT_PCT = 1.0
 STRESS_SHOWN = 4
 LO_OUTPUTS = ("lo_ip", "lo_in", "lo_qp", "lo_qn")
-
-FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                     r"Timestep too small|Message: .*(failed to|cannot open|mismatched)", re.M)
 
 
 def first_edge(t, y, level, rising, after=None):
@@ -147,16 +143,7 @@ def run_settled(folder, deck="run.sp", minutes=5, flag="top_settled", result_nam
     """Settled VDDC and VB from the deck's own settled branch, in a second ngspice (Icarus runs once a process)."""
     result = folder / result_name
     result.unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", "-D", flag, deck], cwd=folder, capture_output=True,
-                              text=True, timeout=60 * minutes)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasureError(f"the settled operating point did not run: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "settled.log").write_text(log)
-    faults = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or faults:
-        raise MeasureError(f"the settled operating point failed ({', '.join(faults[:2]) or done.returncode}); see settled.log")
+    runs.run(["ngspice", "-b", "-D", flag, deck], folder, "settled.log", "the settled operating point", minutes)
     plot = raw.read_raw(result)[0]
     try:
         return {"vddc": float(plot["v(xdut.vddc)"][0]), "vb": float(plot["v(xdut.vb)"][0])}
@@ -241,14 +228,7 @@ def main():
     except (KeyError, ValueError, OSError, MeasureError) as error:
         print(f"top: cannot measure: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        if isinstance(value, str):
-            print(f"{name}: {value}")
-        else:
-            print(f"{name} = {value:.6g}")
-    for failure in failures:
-        print(f"top failed: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return runs.report("top", found, failures)
 
 
 if __name__ == "__main__":

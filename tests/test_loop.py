@@ -206,12 +206,6 @@ def test_deck_without_control_fails(tmp_path):
         loop.seeded_deck(tmp_path, {"vddc": 1.8})
 
 
-@pytest.mark.parametrize("line", ["Note: Transient op started", "Error: -923.4 out of range for cosh",
-                                  "Warning: source stepping failed", "doAnalyses: TRAN:  Timestep too small"])
-def test_fallback_and_errors_count_as_failures(line):
-    assert loop.FAILURE.search(line)
-
-
 def test_printed_figures_are_read_and_missing_ones_fail():
     log = "v(vddc_load) = 1.807520e+00\nv(vddc) = 1.799530e+00\ni(vsup_core) = -5.48e-03\n"
     assert loop.printed(log, "v(vddc)") == pytest.approx(1.79953)

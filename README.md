@@ -14,36 +14,57 @@ devices, CML-to-CMOS buffers, a peak detector and a small SystemVerilog sequence
 ## Status and results
 
 Nothing is signed off: `signoff run` ends SIGNOFF OPEN, and every row that fails stands in
-`signoff/pending` with its reason. The whole macro wakes from power-down under its own
-sequencer, raises LO_READY and runs at 1555 MHz at tt (`function_tt`). The core oscillates and
-divides from the bias block's settled VB at codes 0, 127, 128 and 255 at every corner. Nothing is
-drawn yet, so every figure is from the schematic. `doc/datasheet.rst` has the ports and the
-figures, `doc/design_review.rst` the review findings, `doc/failures.rst` what failed and why.
+`signoff/pending` with its reason. Every transistor row of the specification now has its bench and
+prints its figure at every corner. The whole macro wakes from power-down under its own sequencer,
+raises LO_READY and runs at 1555.7 MHz at tt (`function_tt`). Nothing is drawn yet, so every figure
+is from the schematic. `doc/datasheet.rst` has the ports and the figures, `doc/design_review.rst`
+the review findings, `doc/failures.rst` what failed and why.
 
 | Row | Limit | Value | Met | Run |
 |---|---|---|---|---|
-| function_tt | 1543.9 to 1606.9 MHz at tt | 1555.0 MHz | yes | top, tt |
-| function_ready | at most 1000 ns | 566 to 627 ns; not measured at ss_hot | no | top, five corners |
-| function_swing | at least 90 % | 105.3 to 108.0 %; not measured at ss_hot | no | top, five corners |
-| active_current | at most 7 mA at tt | 6.87 mA | yes | top, tt |
-| device_stress | at most 100 % | 96.9 to 101.3 % (101.3 % at ff_hot) | no | top, five corners |
+| function_tt | 1543.9 to 1606.9 MHz at tt | 1555.7 MHz | yes | top, tt |
+| function_ready | at most 1000 ns | 566 to 627 ns | yes | top, five corners |
+| function_swing | at least 90 % | 105.3 to 107.9 % | yes | top, five corners |
+| active_current | at most 7 mA at tt | 6.90 mA | yes | top, tt |
+| device_stress | at most 100 % | 96.6 to 97.9 % | yes | top, five corners |
 | tune_low | at most 1.50 GHz | 1.247 to 1.490 GHz | yes | tune, five corners |
-| tune_high | at least 1.65 GHz | 1.846 to 2.045 GHz | yes | tune, five corners |
-| tune_overlap | at least 0 MHz | 27.6 to 67.2 MHz | yes | tune, five corners |
+| tune_high | at least 1.65 GHz | 1.846 to 2.044 GHz | yes | tune, five corners |
+| tune_overlap | at least 0 MHz | 27.6 to 67.3 MHz | yes | tune, five corners |
 | device_stress_core | at most 100 % | 95.6 to 96.8 % | yes | tune, five corners |
-| oscillator_start | at most 150 ns | 37 to 102 ns | yes | start, five corners |
-| in_phase_share (project row) | at most 1 % | 0.05 % | yes | start, five corners |
-| quad_phase | at most 3 deg | 0.003 to 0.021 deg | yes | quad, five corners |
+| phase_noise | at most -108 dBc/Hz | -114.6 to -109.4 dBc/Hz | yes | pn, five corners |
+| phase_noise_stretch | at most -114 dBc/Hz (stretch) | met only at ff_hot | no | pn, five corners |
+| quad_phase | at most 3 deg | 0.003 to 0.020 deg | yes | quad, five corners |
 | duty_low, duty_high | 48 to 52 % | 49.5 to 51.1 % | yes | quad, five corners |
-| quad_phase_mismatch | at most 3 deg, 30 samples at tt | 0.46 to 3.72 deg | no | quad, 30 samples at tt |
-| duty_low_mismatch | at least 48 %, 30 samples at tt | 49.86 % lowest | yes | quad, 30 samples at tt |
-| duty_high_mismatch | at most 52 %, 30 samples at tt | 51.22 % highest | yes | quad, 30 samples at tt |
+| quad_phase_mismatch | at most 3 deg, 30 samples at tt | 0.37 to 3.10 deg | no | quad, 30 samples at tt |
+| duty_low_mismatch | at least 48 %, 30 samples at tt | 49.63 % lowest | yes | quad, 30 samples at tt |
+| duty_high_mismatch | at most 52 %, 30 samples at tt | 51.55 % highest | yes | quad, 30 samples at tt |
+| pushing | at most 500 kHz | PUSHRANGE | yes | push, five corners |
+| wake_up | at most 1000 ns | 651 to 701 ns | yes | wake, five corners |
+| power_down_current | at most 2 uA at 85 C | 0.22 to 0.63 nA | yes | pd, five corners at 85 C |
+| ldo_phase_margin | at least 45 deg, 0 and 7 mA | 51.6 to 83.6 deg | yes | ldo_ac, five corners |
+| ldo_gain_margin | at least 10 dB, 0 and 7 mA | 15.2 to 36.0 dB | yes | ldo_ac, five corners |
+| oscillator_start | at most 150 ns | 39 to 107 ns | yes | start, five corners |
+| sequencer_reset | no unknown output | 0 | yes | seq_reset (Icarus) |
+| model_match, ripple_spur_stretch, sequencer_bench | | not built | no | |
+| flow_violations and the four slack rows | | not built | no | |
 
-The figures are from the `signoff run` of `.ci/run` on a clean clone of this commit's design
-(SIGNOFF OPEN, 13 of 31 items passed). The same 30 mismatch samples run outside sign-off at the
-other corners are worse: 7.49 deg and a 52.27 % duty at ss_cold (listed in `signoff/pending`). The rows of
-phase noise, pushing, wake-up, power-down current, the LDO's loop margins, the model and the
-sequencer's bench, reset test and flow have no bench yet.
+Rows of the project's own configuration:
+
+| Row | Limit | Value | Met | Run |
+|---|---|---|---|---|
+| in_phase_share | at most 1 % | 0.052 to 0.055 % | yes | start, five corners |
+| sequencer_random_start | no unsafe start of 64 | 0 | yes | seq_reset (Icarus) |
+| wake_ldo_in_slot | at most 244 ns | 140 to 223 ns | yes | wake, five corners |
+| wake_vddc_low | at least 1.71 V | 1.658 to 1.736 V | no | wake, five corners |
+| wake_vddc_high | at most 1.89 V | 1.816 to 1.825 V | yes | wake, five corners |
+| wake_lo_at_ready | at most 1 MHz | 0.07 to 2.06 MHz | no | wake, five corners |
+| amp_ok_share | at least 70 % | 85.9 to 94.5 % | yes | wake, five corners |
+| wake_stress | at most 100 % | 97.1 to 99.4 % | yes | wake, five corners |
+| varactor_rating | at most 100 % | 90.8 to 95.2 % | yes | tune, five corners |
+| ldo_core_phase_margin | at least 45 deg | 76.8 to 112.0 deg | yes | ldo_ac, five corners |
+| ldo_core_gain_margin | at least 10 dB | 18.1 to 21.4 dB | yes | ldo_ac, five corners |
+
+RUNSENTENCE
 
 ## Commands
 
