@@ -56,8 +56,9 @@ The whole macro then draws well under a nanoampere from VIN and IBIAS together.
 Figures
 -------
 
-Runs: the ``signoff run`` of ``.ci/run`` on a clean clone of the commit that brings this sheet,
-which ran each bench at each corner and 30 fixed-seed mismatch samples of quad at tt. Phase noise
+Runs: the ``signoff run`` of ``.ci/run`` on a clean clone of commit 577e895, whose design and
+benches the commit that brings this sheet keeps; it ran each bench at each corner and 30
+fixed-seed mismatch samples of quad at tt. Phase noise
 is an estimate from .noise at the operating point and the LTI expression, as ngspice has no
 periodic noise analysis.
 
@@ -84,7 +85,7 @@ quadrature error (quad)                     0.003 to 0.020 deg    at most 3 deg 
 duty (quad)                                 49.5 to 51.1 %        48 to 52 %           schematic
 quadrature error, 30 samples at tt (quad)   0.37 to 3.10 deg      at most 3 deg        schematic
 duty, 30 samples at tt (quad)               49.63 to 51.55 %      48 to 52 %           schematic
-pushing, VIN 3.0 to 3.6 V (push)            PUSHRANGE             at most 500 kHz      schematic
+pushing, VIN 3.0 to 3.6 V (push)            3.8 to 45.7 kHz             at most 500 kHz      schematic
 PD release to LO_READY, worst phase (wake)  651 to 701 ns         at most 1000 ns      schematic
 VDDC lowest after EN_CORE (wake)            1.658 to 1.736 V      project: 1.71 V      schematic
 LO after LO_READY against steady (wake)     0.07 to 2.06 MHz      project: 1 MHz       schematic

@@ -38,7 +38,7 @@ the review findings, `doc/failures.rst` what failed and why.
 | quad_phase_mismatch | at most 3 deg, 30 samples at tt | 0.37 to 3.10 deg | no | quad, 30 samples at tt |
 | duty_low_mismatch | at least 48 %, 30 samples at tt | 49.63 % lowest | yes | quad, 30 samples at tt |
 | duty_high_mismatch | at most 52 %, 30 samples at tt | 51.55 % highest | yes | quad, 30 samples at tt |
-| pushing | at most 500 kHz | PUSHRANGE | yes | push, five corners |
+| pushing | at most 500 kHz | 3.8 to 45.7 kHz | yes | push, five corners |
 | wake_up | at most 1000 ns | 651 to 701 ns | yes | wake, five corners |
 | power_down_current | at most 2 uA at 85 C | 0.22 to 0.63 nA | yes | pd, five corners at 85 C |
 | ldo_phase_margin | at least 45 deg, 0 and 7 mA | 51.6 to 83.6 deg | yes | ldo_ac, five corners |
@@ -64,7 +64,11 @@ Rows of the project's own configuration:
 | ldo_core_phase_margin | at least 45 deg | 76.8 to 112.0 deg | yes | ldo_ac, five corners |
 | ldo_core_gain_margin | at least 10 dB | 18.1 to 21.4 dB | yes | ldo_ac, five corners |
 
-RUNSENTENCE
+The figures are from the `signoff run` of `.ci/run` on a clean clone of commit 577e895, whose
+design and benches this commit keeps (SIGNOFF OPEN, 31 of 41 items passed, 1415 s for the
+sign-off on 8 cores). The stretch row of phase noise is printed and gates nothing. Outside
+sign-off, the same 30 mismatch samples of quad at ss_cold give 6.86 deg and a 52.38 % duty
+(listed in `signoff/pending`).
 
 ## Commands
 
