@@ -112,17 +112,6 @@ def settled_voltages(folder):
     return voltages
 
 
-def seeded_deck(folder, voltages, source="run.sp", target="seeded.sp"):
-    """The run's deck with a .nodeset of every net before its .control section."""
-    text = (folder / source).read_text(errors="replace")
-    marker = text.lower().find("\n.control")
-    if marker < 0:
-        raise MeasureError(f"{source} has no .control section")
-    seeds = [f".nodeset v({name})={value:.6g}" for name, value in sorted(voltages.items())]
-    (folder / target).write_text(text[:marker] + "\n" + "\n".join(seeds) + text[marker:])
-    return target
-
-
 def run_seeded(folder, deck):
     """The deck's loop branch in a second ngspice; its log text. A fallback or an error fails."""
     for name in LOOPS.values():
@@ -140,7 +129,7 @@ def printed(log, name):
 
 def measure(folder):
     voltages = settled_voltages(folder)
-    log = run_seeded(folder, seeded_deck(folder, voltages))
+    log = run_seeded(folder, runs.nodeset_deck(folder, voltages, "run.sp", "seeded.sp"))
     figures = {}
     for suffix, output in OUTPUTS.items():
         vddc = printed(log, output)

@@ -1,11 +1,10 @@
 """Frequency pushing: the LO at VIN 3.0 and 3.6 V, each run started from its own settled operating point."""
 
-import re
 import sys
 
 import numpy as np
 
-from . import post
+from . import post, runs
 from .osc import tank_lock
 from .raw import read_wrdata
 from .waves import MeasureError, crossings
@@ -102,7 +101,7 @@ def measure(low, high):
 
 def check_operating_points(log_text):
     """ngspice falls back to a short transient when Newton fails, which leaves the slow filters unsettled."""
-    fallback = re.search(r"Transient op started|stepping failed", log_text)
+    fallback = runs.FALLBACK.search(log_text)
     if fallback:
         raise MeasureError(f"an operating point did not converge ('{fallback.group(0)}' in run.log)")
 
@@ -112,8 +111,8 @@ def produce(folder):
         check_operating_points((folder / "run.log").read_text(errors="replace"))
     except OSError as error:
         raise MeasureError(str(error)) from None
-    runs = {name: read_wrdata(folder / file, COLUMNS) for name, file in RUNS.items()}
-    return measure(runs["3v0"], runs["3v6"])
+    tables = {name: read_wrdata(folder / file, COLUMNS) for name, file in RUNS.items()}
+    return measure(tables["3v0"], tables["3v6"])
 
 
 def main():

@@ -68,6 +68,25 @@ def _ascii_values(data, start, points, count, complex_values, path):
     return table, (len(data) if used < 0 else start + len(text[:used].encode("latin-1")))
 
 
+def read_signals(path, names):
+    """Named waves of a transient raw file, and every node voltage in it by net name.
+
+    names maps our names to the raw file's vectors and must include time. MeasureError when a vector
+    is missing or the run is garbled: too short, time not rising, or values not finite.
+    """
+    path = Path(path)
+    plot = read_raw(path)[0]
+    missing = [vector for vector in names.values() if vector not in plot]
+    if missing:
+        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
+    signals = {name: np.asarray(plot[vector], dtype=float) for name, vector in names.items()}
+    t = signals["time"]
+    if len(t) < 100 or np.any(np.diff(t) <= 0) or not all(np.all(np.isfinite(wave)) for wave in signals.values()):
+        raise MeasureError(f"{path.name} is garbled: too short, time not rising, or values not finite")
+    voltages = {name[2:-1]: wave for name, wave in plot.items() if name.startswith("v(")}
+    return signals, voltages
+
+
 def read_wrdata(path, names):
     """A table written by `wrdata` with wr_singlescale set: the scale, then one column per name."""
     try:

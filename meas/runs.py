@@ -32,6 +32,17 @@ def run(command, folder, log, what, minutes, fallback_fails=False):
     return text
 
 
+def nodeset_deck(folder, seeds, source, target):
+    """Writes folder/target: folder/source with a .nodeset of each net in seeds (name: volts) before its .control."""
+    text = (folder / source).read_text(errors="replace")
+    marker = text.lower().find("\n.control")
+    if marker < 0:
+        raise MeasureError(f"{source} has no .control section")
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(seeds.items())]
+    (folder / target).write_text(text[:marker] + "\n" + "\n".join(lines) + text[marker:])
+    return target
+
+
 def report(bench, found, failures):
     """Prints figures as 'name = value' (text items as 'name: text') and failures; the exit status."""
     for name, value in found.items():

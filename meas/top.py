@@ -20,13 +20,13 @@ STRESS_SHOWN = 4
 LO_OUTPUTS = ("lo_ip", "lo_in", "lo_qp", "lo_qn")
 
 
-def first_edge(t, y, level, rising, after=None):
+def first_edge(t, y, level, rising, after=None, what="the signal"):
     edges = crossings(t, y, level, rising=rising)
     if after is not None:
         edges = edges[edges > after]
     if len(edges) == 0:
         direction = "rises" if rising else "falls"
-        raise MeasureError(f"the signal never {direction} through {level:g} V" + (f" after {after:g} s" if after else ""))
+        raise MeasureError(f"{what} never {direction} through {level:g} V" + (f" after {after:g} s" if after else ""))
     return float(edges[0])
 
 
@@ -124,19 +124,12 @@ def seeded_deck(folder, voltages, t, span=2e-9, end=None, source="run.sp", targe
     Newton from scratch throws the varactor nodes far enough to overflow the kit's cosh, so the
     settled point starts from where the run ended; only the start of the iteration changes.
     """
-    text = (folder / source).read_text(errors="replace")
-    marker = text.lower().find("\n.control")
-    if marker < 0:
-        raise MeasureError(f"{source} has no .control section")
     end = t[-1] if end is None else end
     last = (t >= end - span) & (t <= end)
     if not np.any(last):
         raise MeasureError(f"no samples in the {span:g} s before {end:g} s to seed the settled point")
-    seeds = [f".nodeset v({name})={float(np.mean(wave[last])):.6g}" for name, wave in sorted(voltages.items())
-             if "." in name or name in ("vb", "vddc")]
-    deck = folder / target
-    deck.write_text(text[:marker] + "\n" + "\n".join(seeds) + text[marker:])
-    return deck.name
+    seeds = {name: float(np.mean(wave[last])) for name, wave in voltages.items() if "." in name or name in ("vb", "vddc")}
+    return runs.nodeset_deck(folder, seeds, source, target)
 
 
 def run_settled(folder, deck="run.sp", minutes=5, flag="top_settled", result_name="top_op.raw"):
@@ -152,21 +145,13 @@ def run_settled(folder, deck="run.sp", minutes=5, flag="top_settled", result_nam
 
 
 def read_run(folder):
-    plot = raw.read_raw(folder / "top.raw")[0]
     names = {"time": "time", "refclk": "v(refclk)", "pd": "v(pd)", "en_ldo": "v(en_ldo)", "ref_fast": "v(ref_fast)",
              "en_core": "v(en_core)", "vb_fast": "v(vb_fast)", "lo_ready": "v(lo_ready)", "vddc": "v(xdut.vddc)",
              "vb": "v(xdut.vb)", "g1": "v(xdut.g1)", "g2": "v(xdut.g2)", "ivin": "i(vvin)",
              **{name: f"v({name})" for name in LO_OUTPUTS}}
-    missing = [vector for vector in names.values() if vector not in plot]
-    if missing:
-        raise MeasureError(f"top.raw lacks {', '.join(missing)}")
-    signals = {name: np.asarray(plot[vector], dtype=float) for name, vector in names.items()}
+    signals, voltages = raw.read_signals(folder / "top.raw", names)
     signals["ivin"] = -signals["ivin"]
-    t = signals["time"]
-    if len(t) < 100 or np.any(np.diff(t) <= 0) or not all(np.all(np.isfinite(wave)) for wave in signals.values()):
-        raise MeasureError("top.raw is garbled: too short, time not rising, or values not finite")
-    voltages = {name[2:-1]: wave for name, wave in plot.items() if name.startswith("v(")}
-    return t, signals, voltages
+    return signals["time"], signals, voltages
 
 
 def figures(folder, vddl):

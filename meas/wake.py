@@ -41,14 +41,6 @@ def edges(t, y, level, rising, count, what):
     return [float(x) for x in found]
 
 
-def first_after(t, y, level, after, what, rising=True):
-    found = crossings(t, y, level, rising=rising)
-    found = found[found > after]
-    if len(found) == 0:
-        raise MeasureError(f"{what} never {'rises' if rising else 'falls'} after {after * 1e9:.1f} ns")
-    return float(found[0])
-
-
 def rail_entry(t, y, target, band, start):
     """First time after start at which y lies within band (a share) of target."""
     inside = (t >= start) & (np.abs(y - target) <= band * abs(target))
@@ -87,19 +79,11 @@ def start_figures(t, s, level, marks, settled, steady):
 
 
 def read_run(folder):
-    plot = raw.read_raw(folder / "wake.raw")[0]
     names = {"time": "time", "pd": "v(pd)", "en_ldo": "v(en_ldo)", "ref_fast": "v(ref_fast)", "en_core": "v(en_core)",
              "vb_fast": "v(vb_fast)", "amp_ok": "v(amp_ok)", "lo_ready": "v(lo_ready)", "vddc": "v(xdut.vddc)",
              "vb": "v(xdut.vb)", "g1": "v(xdut.g1)", "g2": "v(xdut.g2)", "lo_ip": "v(lo_ip)", "lo_in": "v(lo_in)"}
-    missing = [vector for vector in names.values() if vector not in plot]
-    if missing:
-        raise MeasureError(f"wake.raw lacks {', '.join(missing)}")
-    s = {name: np.asarray(plot[vector], dtype=float) for name, vector in names.items()}
-    t = s["time"]
-    if len(t) < 100 or np.any(np.diff(t) <= 0) or not all(np.all(np.isfinite(wave)) for wave in s.values()):
-        raise MeasureError("wake.raw is garbled: too short, time not rising, or values not finite")
-    voltages = {name[2:-1]: wave for name, wave in plot.items() if name.startswith("v(")}
-    return t, s, voltages
+    signals, voltages = raw.read_signals(folder / "wake.raw", names)
+    return signals["time"], signals, voltages
 
 
 def marks_of(t, s, level):
@@ -108,10 +92,10 @@ def marks_of(t, s, level):
     pulse = edges(t, s["pd"], level, True, 1, "PD")[0]
     marks = []
     for start, (release, end) in zip(STARTS, ((releases[0], pulse), (releases[1], t[-1]))):
-        en_ldo = first_after(t, s["en_ldo"], level, release, f"EN_LDO ({start})")
-        en_core = first_after(t, s["en_core"], level, en_ldo, f"EN_CORE ({start})")
-        amp_ok = first_after(t, s["amp_ok"], level, en_core, f"AMP_OK ({start})")
-        ready = first_after(t, s["lo_ready"], level, release, f"LO_READY ({start})")
+        en_ldo = top.first_edge(t, s["en_ldo"], level, True, after=release, what=f"EN_LDO ({start})")
+        en_core = top.first_edge(t, s["en_core"], level, True, after=en_ldo, what=f"EN_CORE ({start})")
+        amp_ok = top.first_edge(t, s["amp_ok"], level, True, after=en_core, what=f"AMP_OK ({start})")
+        ready = top.first_edge(t, s["lo_ready"], level, True, after=release, what=f"LO_READY ({start})")
         if ready > end:
             raise MeasureError(f"LO_READY of the {start} start comes after its stretch ends")
         marks.append({"release": release, "en_ldo": en_ldo, "en_core": en_core, "amp_ok": amp_ok, "ready": ready,
@@ -223,7 +207,7 @@ def shifter_figures(columns, vin, vddl):
         delays = []
         for output, follows in ((f"{name}_hv", True), (f"{name}_hvb", False)):
             for start, rising in ((rises, follows), (falls, not follows)):
-                delays.append(first_after(t, columns[output], vin / 2, start, output, rising) - start)
+                delays.append(top.first_edge(t, columns[output], vin / 2, rising, after=start, what=output) - start)
             high = columns[output][(t > rises) & (t < falls)]
             settled = high[-1] if follows else columns[output][-1]
             if settled < (1 - RAIL_SHARE) * vin:

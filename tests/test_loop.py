@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import loop
+from meas import loop, runs
 from meas.waves import MeasureError
 
 F = np.logspace(1, 10, 9 * 200 + 1)
@@ -188,7 +188,7 @@ def test_seeds_cover_every_net_and_sit_before_control(tmp_path):
     voltages = loop.settled_voltages(tmp_path)
     assert voltages["xldo_core.pgate"] == pytest.approx(1.76)
     assert "vsup_core" not in " ".join(voltages)
-    head, tail = (tmp_path / loop.seeded_deck(tmp_path, voltages)).read_text().split(".control", 1)
+    head, tail = (tmp_path / runs.nodeset_deck(tmp_path, voltages, "run.sp", "seeded.sp")).read_text().split(".control", 1)
     assert ".nodeset v(xldo_core.pgate)=1.76" in head
     assert ".nodeset v(vddc)=1.8" in head
     assert "nodeset" not in tail
@@ -203,7 +203,7 @@ def test_unbalanced_tank_seeds_nothing(tmp_path):
 def test_deck_without_control_fails(tmp_path):
     (tmp_path / "run.sp").write_text("* title\nR1 a 0 1\n.end\n")
     with pytest.raises(MeasureError):
-        loop.seeded_deck(tmp_path, {"vddc": 1.8})
+        runs.nodeset_deck(tmp_path, {"vddc": 1.8}, "run.sp", "seeded.sp")
 
 
 def test_printed_figures_are_read_and_missing_ones_fail():
