@@ -66,7 +66,9 @@ Rows of the project's own configuration:
 
 The figures are from the `signoff run` of `.ci/run` on a clean clone of commit 577e895, whose
 design and benches this commit keeps (SIGNOFF OPEN, 31 of 41 items passed, 1415 s for the
-sign-off on 8 cores). The stretch row of phase noise is printed and gates nothing; it stands in `signoff/pending` with its figures. Outside
+sign-off on 8 cores). The two stretch rows are printed and gate nothing: phase noise misses -114 dBc/Hz at four corners, and the
+ripple spur waits for the model. They are not on `signoff/pending`, because `signoff run` fails a
+pending row under which nothing fails. Outside
 sign-off, the same 30 mismatch samples of quad at ss_cold give 6.86 deg and a 52.38 % duty
 (listed in `signoff/pending`).
 
