@@ -5,9 +5,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/moolo_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/moolo_seq.sv
 
-.PHONY: all netlists rtl saves test signoff typical clean
+.PHONY: all netlists rtl layout saves test signoff typical crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,19 @@ build/rtl/moolo_seq_cosim.vvp: $(RTL) benches/common/moolo_seq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# the drawn core: Magic writes build/layout/moolo_core.mag, its device cells and the GDS
+layout: build/layout/moolo_core.gds build/layout/moolo_core_sim.spice
+
+build/layout/moolo_core.gds: layout/moolo_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/moolo_core.tcl
+
+# The macro's benches simulate signoff's extraction with its parallel fingers and bank units merged,
+# which halves the core's simulation time; the core's own row keeps signoff's netlist as it is.
+build/layout/moolo_core_sim.spice: build/layout/moolo_core.gds build/xschem/moolo_core.spice layout/merge_parallel.py
+	signoff extract signoff/moolo_core.toml moolo_core
+	python3 layout/merge_parallel.py build/extracted/moolo_core.spice build/xschem/moolo_core.spice $@
+
 # top saves every device net for its stress check; renew the list after a block gains a net
 saves: netlists
 	PYTHONPATH=. python3 benches/common/make_top_saves.py
@@ -41,6 +54,10 @@ typical: all
 
 signoff: all
 	signoff run signoff/moolo.toml
+
+# each block's shortest bench at the crossings outside CI, two runs at a time
+crossings: all
+	python3 crossings/run.py
 
 clean:
 	rm -rf build

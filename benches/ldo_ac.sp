@@ -55,8 +55,7 @@ Xbias vddc 0 nbias en_core vb_fast vb ndet moolo_bias
 Xcore vddc 0 g1 g2 d1 d2 t1 t2 ip in qp qn vctrl 0 0 0 0 0 0 0 vddl moolo_core
 Xxfmr1 g1 vb d2 t2 moolo_xfmr
 Xxfmr2 g2 vb d1 t1 moolo_xfmr
-Xbuf_i vddc 0 en_core ip in lo_ip lo_in moolo_lobuf
-Xbuf_q vddc 0 en_core qp qn lo_qp lo_qn moolo_lobuf
+Xbuf vddc 0 en_core ip in qp qn lo_ip lo_in lo_qp lo_qn moolo_lobuf
 Xdetect vddc vddl 0 en_core g1 g2 ndet amp_ok moolo_detect
 
 * The quiet core is an unstable balance that numerical noise breaks within a few hundred

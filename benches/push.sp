@@ -1,4 +1,4 @@
-moolo push: LO frequency at VIN 3.0 and 3.6 V, each from its own settled operating point
+moolo push: LO frequency at VIN 3.0 and 3.6 V, each from its own settled operating point, at the code nearest 1575.42 MHz
 
 .include spice/moolo_analog.spice
 .include benches/common/sources.spice
@@ -8,6 +8,7 @@ moolo push: LO frequency at VIN 3.0 and 3.6 V, each from its own settled operati
 .param kick=2m
 .param tkick=1n
 .param tstop=150n
+.param code=64
 .csparam tstop={tstop}
 
 * VIN through the package, swept; the chip's IBIAS generator stays on the corner's supply
@@ -23,15 +24,8 @@ Ren_core vddl en_core {rdrive}
 Rref_fast ref_fast 0 {rdrive}
 Rvb_fast vb_fast 0 {rdrive}
 
-* code 128, VCTRL mid-range from the loop filter
-Rcode0 code0 0 {rdrive}
-Rcode1 code1 0 {rdrive}
-Rcode2 code2 0 {rdrive}
-Rcode3 code3 0 {rdrive}
-Rcode4 code4 0 {rdrive}
-Rcode5 code5 0 {rdrive}
-Rcode6 code6 0 {rdrive}
-Rcode7 code7 vddl {rdrive}
+* bank code from the search below, VCTRL mid-range from the loop filter
+.include benches/common/bank_code.spice
 Vctrl vctrl_src 0 0.9
 Rctrl vctrl_src vctrl 1k
 
@@ -55,10 +49,8 @@ Ikick xdut.g1 xdut.g2 pulse(0 {kick} {tkick} 20p 20p 120p 1)
 
 * Operating point seeds
 * Newton from scratch throws VDDC far enough for the varactor model's log(cosh()) to overflow,
-* and gmin stepping does the same. The buffers' balanced inverter chains converge only from close
-* by: their node c sits at 0.85 V at ff_cold and 1.55 V at tt, and a seed of 1.2 V reaches both.
-* We seed every block near its tt state, with the LDO nodes that follow VIN given relative to it,
-* which converges directly at all five corners and both inputs.
+* and gmin stepping does the same. We seed every block near its tt state, with
+* the LDO nodes that follow VIN given relative to it.
 .nodeset v(xdut.xldo.bc)={vin-0.609} v(xdut.xldo.bm)={vin-1.611} v(xdut.xldo.end)={vin-0.003}
 .nodeset v(xdut.xldo.nm)={vin-1.470} v(xdut.xldo.nz)={vin-1.520} v(xdut.xldo.pgate)={vin-1.520}
 .nodeset v(xdut.xldo.pb)={vin-0.630} v(xdut.xldo.pk)={vin-0.631} v(xdut.xldo.pt)={vin-0.635}
@@ -78,37 +70,95 @@ Ikick xdut.g1 xdut.g2 pulse(0 {kick} {tkick} 20p 20p 120p 1)
 .nodeset v(xdut.xcore.xcva1.p2)=0.9 v(xdut.xcore.xcva2.p2)=0.9 v(xdut.xcore.xcva3.p2)=0.9
 .nodeset v(xdut.xcore.xcvb1.p2)=0.9 v(xdut.xcore.xcvb2.p2)=0.9 v(xdut.xcore.xcvb3.p2)=0.9
 
-* bank at code 128
-.nodeset v(xdut.xcore.nb0)=1.8 v(xdut.xcore.nb1)=1.8 v(xdut.xcore.nb2)=1.8 v(xdut.xcore.nb3)=1.8
-.nodeset v(xdut.xcore.nb4)=1.8 v(xdut.xcore.nb5)=1.8 v(xdut.xcore.nb6)=1.8 v(xdut.xcore.nb7)=0
-.nodeset v(xdut.xcore.sw0)=0 v(xdut.xcore.sw1)=0 v(xdut.xcore.sw2)=0 v(xdut.xcore.sw3)=0
-.nodeset v(xdut.xcore.sw4)=0 v(xdut.xcore.sw5)=0 v(xdut.xcore.sw6)=0 v(xdut.xcore.sw7)=1.8
-.nodeset v(xdut.xcore.xa0)=1.137 v(xdut.xcore.xa1)=1.137 v(xdut.xcore.xa2)=1.137 v(xdut.xcore.xa3)=1.137
-.nodeset v(xdut.xcore.xa4)=1.137 v(xdut.xcore.xa5)=1.137 v(xdut.xcore.xa6)=1.137 v(xdut.xcore.xa7)=0
-.nodeset v(xdut.xcore.xb0)=1.137 v(xdut.xcore.xb1)=1.137 v(xdut.xcore.xb2)=1.137 v(xdut.xcore.xb3)=1.137
-.nodeset v(xdut.xcore.xb4)=1.137 v(xdut.xcore.xb5)=1.137 v(xdut.xcore.xb6)=1.137 v(xdut.xcore.xb7)=0
+* bank at the run's code: a unit switched in pulls its plates to ground, one out floats at VV2
+.nodeset v(xdut.xcore.nb0)={1.8*(1-code_bit0)} v(xdut.xcore.nb1)={1.8*(1-code_bit1)}
+.nodeset v(xdut.xcore.nb2)={1.8*(1-code_bit2)} v(xdut.xcore.nb3)={1.8*(1-code_bit3)}
+.nodeset v(xdut.xcore.nb4)={1.8*(1-code_bit4)} v(xdut.xcore.nb5)={1.8*(1-code_bit5)}
+.nodeset v(xdut.xcore.nb6)={1.8*(1-code_bit6)} v(xdut.xcore.nb7)={1.8*(1-code_bit7)}
+.nodeset v(xdut.xcore.sw0)={1.8*code_bit0} v(xdut.xcore.sw1)={1.8*code_bit1}
+.nodeset v(xdut.xcore.sw2)={1.8*code_bit2} v(xdut.xcore.sw3)={1.8*code_bit3}
+.nodeset v(xdut.xcore.sw4)={1.8*code_bit4} v(xdut.xcore.sw5)={1.8*code_bit5}
+.nodeset v(xdut.xcore.sw6)={1.8*code_bit6} v(xdut.xcore.sw7)={1.8*code_bit7}
+.nodeset v(xdut.xcore.xa0)={1.137*(1-code_bit0)} v(xdut.xcore.xa1)={1.137*(1-code_bit1)}
+.nodeset v(xdut.xcore.xa2)={1.137*(1-code_bit2)} v(xdut.xcore.xa3)={1.137*(1-code_bit3)}
+.nodeset v(xdut.xcore.xa4)={1.137*(1-code_bit4)} v(xdut.xcore.xa5)={1.137*(1-code_bit5)}
+.nodeset v(xdut.xcore.xa6)={1.137*(1-code_bit6)} v(xdut.xcore.xa7)={1.137*(1-code_bit7)}
+.nodeset v(xdut.xcore.xb0)={1.137*(1-code_bit0)} v(xdut.xcore.xb1)={1.137*(1-code_bit1)}
+.nodeset v(xdut.xcore.xb2)={1.137*(1-code_bit2)} v(xdut.xcore.xb3)={1.137*(1-code_bit3)}
+.nodeset v(xdut.xcore.xb4)={1.137*(1-code_bit4)} v(xdut.xcore.xb5)={1.137*(1-code_bit5)}
+.nodeset v(xdut.xcore.xb6)={1.137*(1-code_bit6)} v(xdut.xcore.xb7)={1.137*(1-code_bit7)}
 
 * divider
 .nodeset v(xdut.d1)=0.305 v(xdut.d2)=0.305 v(xdut.t1)=0.319 v(xdut.t2)=0.319
 .nodeset v(xdut.ip)=1.126 v(xdut.in)=1.126 v(xdut.qp)=1.126 v(xdut.qn)=1.126
 
-* both LO buffers
-.nodeset v(xdut.xbuf_i.an)=0.860 v(xdut.xbuf_i.ap)=0.860 v(xdut.xbuf_i.gn)=0.860 v(xdut.xbuf_i.gp)=0.860
-.nodeset v(xdut.xbuf_i.bn)=0.762 v(xdut.xbuf_i.bp)=0.762 v(xdut.xbuf_i.cn)=1.2 v(xdut.xbuf_i.cp)=1.2
-.nodeset v(xdut.xbuf_i.xn)=1.526 v(xdut.xbuf_i.xp)=1.526 v(xdut.xbuf_i.xh)=1.731 v(xdut.xbuf_i.tail)=0.227
-.nodeset v(xdut.xbuf_i.nb)=0.924 v(xdut.xbuf_i.foot)=0.022 v(xdut.xbuf_i.stn)=0.011 v(xdut.xbuf_i.stp)=0.011
-.nodeset v(xdut.xbuf_i.enb)=0 v(xdut.xbuf_i.eni)=1.8
-.nodeset v(xdut.xbuf_q.an)=0.860 v(xdut.xbuf_q.ap)=0.860 v(xdut.xbuf_q.gn)=0.860 v(xdut.xbuf_q.gp)=0.860
-.nodeset v(xdut.xbuf_q.bn)=0.762 v(xdut.xbuf_q.bp)=0.762 v(xdut.xbuf_q.cn)=1.2 v(xdut.xbuf_q.cp)=1.2
-.nodeset v(xdut.xbuf_q.xn)=1.526 v(xdut.xbuf_q.xp)=1.526 v(xdut.xbuf_q.xh)=1.731 v(xdut.xbuf_q.tail)=0.227
-.nodeset v(xdut.xbuf_q.nb)=0.924 v(xdut.xbuf_q.foot)=0.022 v(xdut.xbuf_q.stn)=0.011 v(xdut.xbuf_q.stp)=0.011
-.nodeset v(xdut.xbuf_q.enb)=0 v(xdut.xbuf_q.eni)=1.8
+* LO buffer: both channels balanced, as at tt
+.nodeset v(xdut.xbuf.nb)=0.924 v(xdut.xbuf.eni)=1.8 v(xdut.xbuf.enb)=0
+.nodeset v(xdut.xbuf.xi.ap)=0.857 v(xdut.xbuf.xi.an)=0.857 v(xdut.xbuf.xi.gp)=0.857 v(xdut.xbuf.xi.gn)=0.857
+.nodeset v(xdut.xbuf.xi.bp)=0.477 v(xdut.xbuf.xi.bn)=0.477 v(xdut.xbuf.xi.stp)=0.461 v(xdut.xbuf.xi.stn)=0.461
+.nodeset v(xdut.xbuf.xi.xp)=1.471 v(xdut.xbuf.xi.xn)=1.471 v(xdut.xbuf.xi.tail)=0.305 v(xdut.xbuf.xi.foot)=0.018
+.nodeset v(xdut.xbuf.xq.ap)=0.857 v(xdut.xbuf.xq.an)=0.857 v(xdut.xbuf.xq.gp)=0.857 v(xdut.xbuf.xq.gn)=0.857
+.nodeset v(xdut.xbuf.xq.bp)=0.477 v(xdut.xbuf.xq.bn)=0.477 v(xdut.xbuf.xq.stp)=0.461 v(xdut.xbuf.xq.stn)=0.461
+.nodeset v(xdut.xbuf.xq.xp)=1.471 v(xdut.xbuf.xq.xn)=1.471 v(xdut.xbuf.xq.tail)=0.305 v(xdut.xbuf.xq.foot)=0.018
+
+* bias block's fast replica, off with VB_FAST low
+.nodeset v(xdut.xbias.rtopf)=0.461 v(xdut.xbias.lrf)=0.461 v(xdut.xbias.vbrf)=0.256
 .option gminsteps=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Code search at 3.0 V: the tank's period over 30 cycles at codes 64 and 192, the code on the line through
+* 1/f^2 that puts the LO at 1575.42 MHz, then once more through that code and the nearer of the two.
+* Plots are dropped between runs, so the squared periods are kept as variables.
+alterparam code = 64
+reset
+save v(xdut.g1) v(xdut.g2)
+tran 5p 20n 0 5p
+let tank = v(xdut.g1) - v(xdut.g2)
+meas tran find_start when tank=0 rise=1 td=7n
+meas tran find_stop when tank=0 rise=31 td=7n
+let y_now = ((find_stop - find_start)/30)^2
+set y_a = $&y_now
+setplot const
+destroy tran1
+alterparam code = 192
+reset
+save v(xdut.g1) v(xdut.g2)
+tran 5p 20n 0 5p
+let tank = v(xdut.g1) - v(xdut.g2)
+meas tran find_start when tank=0 rise=1 td=7n
+meas tran find_stop when tank=0 rise=31 td=7n
+let y_now = ((find_stop - find_start)/30)^2
+set y_b = $&y_now
+setplot const
+destroy tran1
+let y_target = 1/(2*1575.42e6)^2
+let code_line = 64 + 128*(y_target - $y_a)/($y_b - $y_a)
+let code_pick = floor(code_line + 0.5)*(code_line gt 0)*(code_line lt 255) + 255*(code_line ge 255)
+if (code_pick ne 64) & (code_pick ne 192)
+  alterparam code = $&code_pick
+reset
+save v(xdut.g1) v(xdut.g2)
+tran 5p 20n 0 5p
+let tank = v(xdut.g1) - v(xdut.g2)
+meas tran find_start when tank=0 rise=1 td=7n
+meas tran find_stop when tank=0 rise=31 td=7n
+let y_now = ((find_stop - find_start)/30)^2
+  set y_c = $&y_now
+  setplot const
+  destroy tran1
+  let near_a = abs(code_pick - 64) le abs(code_pick - 192)
+  let code_near = 64*near_a + 192*(1 - near_a)
+  let y_near = $y_a*near_a + $y_b*(1 - near_a)
+  let code_line = code_pick + (code_near - code_pick)*(y_target - $y_c)/(y_near - $y_c)
+  let code_pick = floor(code_line + 0.5)*(code_line gt 0)*(code_line lt 255) + 255*(code_line ge 255)
+end
+echo "code = $&code_pick"
+alterparam code = $&code_pick
+reset
 
 * two runs with the same step and length, each from its own operating point
 save v(xdut.vddc) v(xdut.vb) v(xdut.xldo.vref) v(xdut.g1) v(xdut.g2) v(lo_ip) v(lo_in) i(vvin)
@@ -117,6 +167,7 @@ wrdata push_3v0.txt v(xdut.vddc) v(xdut.vb) v(xdut.xldo.vref) v(xdut.g1) v(xdut.
 
 * reset brings the seeds that follow VIN along
 alterparam vin=3.6
+alterparam code = $&code_pick
 reset
 save v(xdut.vddc) v(xdut.vb) v(xdut.xldo.vref) v(xdut.g1) v(xdut.g2) v(lo_ip) v(lo_in) i(vvin)
 tran 5p $&tstop 0 10p

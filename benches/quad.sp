@@ -1,11 +1,12 @@
-moolo quad: quadrature and duty of the four LO outputs from a kicked tank at code 128
+moolo quad: quadrature and duty of the four LO outputs from a kicked tank, at the code nearest 1575.42 MHz
 
 .include benches/common/sources.spice
 
 .param vddc=1.8
 .param vbq=0.8
-.param kick=4m
-.param tstop=30n
+.param kick=0.3
+.param code=64
+.param tstop=20n
 .csparam tstop={tstop}
 
 * core rail, a bench source through a small resistance
@@ -13,14 +14,12 @@ Vsup vddc_src 0 {vddc}
 Rsup vddc_src vddc 0.2
 Cw_vddc vddc 0 200f
 
-* enables, code 128 and VCTRL
+* enables, bank code from the search below, VCTRL
 Ven en_src 0 {vddl}
 Ren en_src en_core 50
 Vfast fast_src 0 0
 Rfast fast_src vb_fast 50
-Vhigh code_high 0 {vddl}
-Rcode7 code_high code7 1k
-Rcode_low code_low 0 1k
+.include benches/common/bank_code.spice
 Vctrl ctrl_src 0 0.9
 Rctrl ctrl_src vctrl 1k
 
@@ -35,7 +34,7 @@ Cw_nbias nbias 0 15f
 * bias block, core and both transformers
 Xbias vddc 0 nbias en_core vb_fast vb ndet moolo_bias
 Xcore vddc 0 g1 g2 d1 d2 t1 t2 ip in qp qn vctrl
-+ code_low code_low code_low code_low code_low code_low code_low code7 moolo_core
++ code0 code1 code2 code3 code4 code5 code6 code7 moolo_core
 Xxfmr1 g1 vb d2 t2 moolo_xfmr
 Xxfmr2 g2 vb d1 t1 moolo_xfmr
 Cw_vb vb 0 20f
@@ -45,11 +44,9 @@ Cw_in in 0 10f
 Cw_qp qp 0 10f
 Cw_qn qn 0 10f
 
-* LO buffers, each rail through its own ammeter
-Vbuf_i vddc vddc_i 0
-Vbuf_q vddc vddc_q 0
-Xbuf_i vddc_i 0 en_core ip in lo_ip lo_in moolo_lobuf
-Xbuf_q vddc_q 0 en_core qp qn lo_qp lo_qn moolo_lobuf
+* LO buffers through their own ammeter
+Vbuf vddc vddc_buf 0
+Xbuf vddc_buf 0 en_core ip in qp qn lo_ip lo_in lo_qp lo_qn moolo_lobuf
 
 * mixer switch gate and wire on each output
 Xmix_ip 0 lo_ip 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
@@ -61,8 +58,9 @@ Cwire_in lo_in 0 15f
 Cwire_qp lo_qp 0 15f
 Cwire_qn lo_qn 0 15f
 
-* The balanced tank would sit at its operating point for ever, so the gates start a few mV
-* apart around VB. vbq is replaced by VB's own operating point before the transient.
+* The balanced tank would sit at its operating point for ever, so the gates start 0.3 V apart
+* around VB, near the steady swing, and the tank settles within a few ns. vbq is replaced by VB's
+* own operating point before the transient.
 .ic v(g1)={vbq+kick/2} v(g2)={vbq-kick/2}
 
 .control
@@ -73,13 +71,62 @@ op
 let vb_op = v(vb)
 echo "vb_op_v = $&vb_op"
 alterparam vbq = $&vb_op
+
+* Code search: the tank's period over 15 cycles at codes 64 and 192, the code on the line through
+* 1/f^2 that puts the LO at 1575.42 MHz, then once more through that code and the nearer of the two.
+* Plots are dropped between runs, so the squared periods are kept as variables.
+alterparam code = 64
+reset
+save v(g1) v(g2)
+tran 2p 10n 0 5p
+let tank = v(g1) - v(g2)
+meas tran find_start when tank=0 rise=1 td=3n
+meas tran find_stop when tank=0 rise=16 td=3n
+let y_now = ((find_stop - find_start)/15)^2
+set y_a = $&y_now
+setplot const
+destroy tran1
+alterparam code = 192
+reset
+save v(g1) v(g2)
+tran 2p 10n 0 5p
+let tank = v(g1) - v(g2)
+meas tran find_start when tank=0 rise=1 td=3n
+meas tran find_stop when tank=0 rise=16 td=3n
+let y_now = ((find_stop - find_start)/15)^2
+set y_b = $&y_now
+setplot const
+destroy tran1
+let y_target = 1/(2*1575.42e6)^2
+let code_line = 64 + 128*(y_target - $y_a)/($y_b - $y_a)
+let code_pick = floor(code_line + 0.5)*(code_line gt 0)*(code_line lt 255) + 255*(code_line ge 255)
+if (code_pick ne 64) & (code_pick ne 192)
+  alterparam code = $&code_pick
+reset
+save v(g1) v(g2)
+tran 2p 10n 0 5p
+let tank = v(g1) - v(g2)
+meas tran find_start when tank=0 rise=1 td=3n
+meas tran find_stop when tank=0 rise=16 td=3n
+let y_now = ((find_stop - find_start)/15)^2
+  set y_c = $&y_now
+  setplot const
+  destroy tran1
+  let near_a = abs(code_pick - 64) le abs(code_pick - 192)
+  let code_near = 64*near_a + 192*(1 - near_a)
+  let y_near = $y_a*near_a + $y_b*(1 - near_a)
+  let code_line = code_pick + (code_near - code_pick)*(y_target - $y_c)/(y_near - $y_c)
+  let code_pick = floor(code_line + 0.5)*(code_line gt 0)*(code_line lt 255) + 255*(code_line ge 255)
+end
+echo "code = $&code_pick"
+alterparam code = $&code_pick
 reset
 
-save v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf_i) i(vbuf_q) i(vsup)
-tran 1p $&tstop 0 2p
+save v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf) i(vsup)
+tran 1p $&tstop 0 3p
 set wr_singlescale
 set wr_vecnames
-wrdata quad.txt v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf_i) i(vbuf_q) i(vsup)
+wrdata quad.txt v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf) i(vsup)
 rusage
 .endc
 

@@ -33,8 +33,7 @@ Xxfmr1 g1 vb d2 t2 moolo_xfmr
 Xxfmr2 g2 vb d1 t1 moolo_xfmr
 
 * buffers with their mixer gates, the divider's real load
-Xbuf_i vddc 0 en ip in lo_ip lo_in moolo_lobuf
-Xbuf_q vddc 0 en qp qn lo_qp lo_qn moolo_lobuf
+Xbuf vddc 0 en ip in qp qn lo_ip lo_in lo_qp lo_qn moolo_lobuf
 Xmix1 0 lo_ip 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 Xmix2 0 lo_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 Xmix3 0 lo_qp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1

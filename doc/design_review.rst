@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work (DR1 to DR13, then R2-1 to R2-3), and the first
-landing was reviewed with simulations (L1 to L10). Each row names the fix in the design and the
+The plan was reviewed twice before design work (DR1 to DR13, then R2-1 to R2-3), the first
+landing was reviewed with simulations (L1 to L10), and so was the first whole cut (R3-1 to R3-6). Each row names the fix in the design and the
 bench or run that covers it, or says plainly that none does yet. "Sign-off bench" means a bench of
 ``signoff/moolo.toml`` that ``signoff run`` runs at every corner; "block bench" means a bench run
 with ``signoff sim`` while designing, outside CI. Rows of our own configuration are called project
@@ -100,3 +100,46 @@ L10,  varactor gate to well within its rating       ``tune`` prints the varactor
 other                                               codes and VCTRL values with a full tank (project row
                                                     varactor_rating)
 ====  ============================================  =============================================================
+
+Review of the first whole cut
+-----------------------------
+
+=====  ===========================================  ============================================================
+Item   Fix in the design                            Test or run
+=====  ===========================================  ============================================================
+R3-1   one LO buffer cell for both channels around  rows quad_phase_mismatch, duty_low_mismatch and
+       one tail bias, 7 x 7 um coupling             duty_high_mismatch over the 30 seeds at every corner; the
+       capacitors, the keepers and one inverter     buffer's block bench ``benches/lobuf.sp`` prints each
+       removed, every matched device its own        stage's skew (``skew_*_deg``), whose spread over
+       instance, more swing from 4.5 um loads       ``--samples 30`` splits the error; the misses that remain are
+                                                    listed with three attempts in the failure notes
+R3-2   the core drawn as one symmetric structure:   ``core_tune`` (signoff/moolo_core.toml) prints the extracted
+       mirrored latches, a VSS shield between       wiring of ip, in, qp and qn and their spread
+       every two output tracks, mirrored pair and   (``c_iq_spread_ff``); ``layout/symmetry.py`` compares every
+       tail tracks                                  coupling with its image under the core's symmetry; quad runs
+                                                    on the extracted core at every corner and over the seeds.
+                                                    The buffer's first stage is not less sensitive to a load
+                                                    difference (0.79 deg per fF in the block bench, against
+                                                    0.85 before); its fix, about twice the tail current, does
+                                                    not fit the 7 mA budget
+R3-3   quad, pn and push search their own code      the three benches print ``code`` and the LO they measured
+       for the LO nearest 1575.42 MHz: two short    at (quad ``f_lo_mhz``, pn ``f_lo_mhz`` and
+       runs at codes 64 and 192, the line through   ``f_lo_error_mhz``, push ``f_lo_3v0_mhz``); the step is
+       1/f^2, one more step through the code it     ``meas/codes.py`` in pn and the same arithmetic in the quad
+       gave                                         and push decks
+R3-4   VB's filter went from 4 to 12 pF, which      pn prints ``df_dvb_mhz_per_v`` and every term at every
+       takes the VB term of the phase noise down    corner; wake_lo_at_ready and phase_noise at ss_cold. df/dVB
+       9.5 dB; a fast replica at four times the     itself is not reduced: on the drawn core it is -301 MHz/V at
+       stack replica's current charges it during    tt and -567 MHz/V at ss_cold. It comes from the pair's own
+       VB_FAST                                      bias (the tails' share is +70 to +110 MHz/V against it), so
+                                                    a lower df/dVB needs a smaller pair share of the tank, which
+                                                    the start-up margin at ss_hot does not leave
+R3-5   the latches' low-frequency noise enters      pn measures the LO against a common current into the
+       the FM terms                                 latches' tails (``df_dvtail_mhz_per_v``), takes the
+                                                    latches' noise at the tails' common mode from .noise, and
+                                                    prints ``l1m_latch_dbc``: -155 dBc/Hz at tt and -171 dBc/Hz
+                                                    at ss_cold on the drawn core, far below the other terms
+R3-6   see the crossings notes                      the crossings run (``make crossings``), and wake prints
+                                                    VDDC's peak during LDO_START
+=====  ===========================================  ============================================================
+

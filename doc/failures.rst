@@ -6,6 +6,100 @@ are from the schematic, simulated with `signoff sim`, the sign-off's model set. 
 "Kit MOS binning" on come from the first landing, whose development decks ran under the kit's
 classic ``.lib``; their figures are kept as history and are superseded by the entries above.
 
+Quadrature and duty over mismatch (review finding R3-1)
+  With the old buffer the 30 seeds at ss_cold gave 6.86 deg and a duty of 52.38 % (quad, schematic).
+  The buffer's block bench with the same seeds split the error by stage: the pair 0.36 deg, the
+  self-biased first inverter 0.90 deg, the second inverter with its small cross-coupled keepers
+  0.88 deg, the output 0.39 deg (sigma). Each buffer also biased its own tail. Three attempts, each
+  a quad run over the 30 seeds on the schematic:
+
+  1. One cell for both channels around one tail bias, 7 x 7 um coupling capacitors, the keepers
+     and one inverter removed (three threshold stages after the coupling), every matched device its
+     own instance, tail 0.4 mA: nominal duty 49.87 % at tt and 50.38 % at ss_cold, but the buffers
+     drew 0.094 mA more, too close to the 7 mA budget.
+  2. The tail as 18 fingers of 1 um to match its 1 um diode (a single wide device drew 40 % more
+     from the narrow-width effect), loads of 3.3 um: 4.59 deg at ss_cold, six samples over 3 deg,
+     duty 49.00 to 52.13 %.
+  3. Loads of 4.5 um and a 10 um pair for more swing at the first threshold (kept): 2.59 deg at tt,
+     3.91 deg at ss_cold, 2.63 deg at ss_hot, 1.76 deg at ff_cold, 1.96 deg at ff_hot; duty 47.78 %
+     lowest at ff_cold and 52.04 % highest at ss_hot. The buffers draw 1.958 mA in the block bench
+     at tt against 1.943 mA before.
+
+  The worst sample at ss_cold comes from one first inverter (its skew -1.8 to -2.4 deg) plus
+  -1.39 deg from the latch; a first inverter 1.5 times larger bought 0.05 deg of sigma for 0.13 mA.
+  The nominal duty moves from 48.39 % at ff_cold to 51.11 % at ss_hot with the rise and fall
+  asymmetry of the single-ended chains, which no sizing centres at both corners; a duty correction
+  loop has not been tried. Listed in ``signoff/pending`` with the sign-off run's figures on the drawn
+  core. Dead ends on the way: a gated stage with its enable device at the bottom held the outputs
+  at 1.8 V and drew 215 uA while disabled (the enable device is now on top); keepers between the
+  first inverters' outputs raised the block sigma to 5 deg; a replica-biased first inverter gave a
+  duty of 55 % at ss_cold; the block bench read 0.8 deg with no mismatch until it ran long enough
+  for the coupling capacitors to settle (it now measures from 12 ns of a 15.5 ns run).
+
+Band pulled down by the drawn core's wiring
+  The first extraction of the drawn core put 146 fF of wiring on each tank gate (G1, G2) and 40 fF
+  on each drain, against the schematic's 10 fF and 5 fF estimates, most of it between the gates and
+  the bank's bottom plates and from the long pair and bank bars to VSS. The core alone then reached
+  only 1654 MHz at code 0 and VCTRL 1.8 V at ss_hot (core_tune, ``signoff sim`` on the extraction),
+  4 MHz above core_tuning_top, and the tune bench's upper edge would have fallen below tune_high.
+  Fix: the fixed tank MIMs (CFG1, CFG2) went from 10 x 10 um to 7.5 x 7.5 um, about 90 fF less on
+  each gate. On the extraction, tune gives 1.434 GHz at the low edge (ff_hot) and 1.742 GHz at the
+  high edge (ss_hot), and core_tune 1745 MHz at ss_hot.
+
+Quadrature error from the drawn core's cross-coupling
+  With no mismatch, quad gave 1.03 deg on the first extraction at tt against 0.012 deg on the
+  schematic, although the four divider outputs carried the same total wiring within 0.01 fF. Cause:
+  the four output tracks ran side by side as IP, IN, QP, QN, so IN coupled 7.6 fF into QP while
+  every other I to Q pair coupled about 1.3 fF. The core is symmetric under the map IP to QP, QP to
+  IN, IN to QN, QN to IP with G1, D1, T1 exchanged for G2, D2, T2, and a row of four tracks cannot
+  be. The drain, gate and tail tracks and the VSS risers were also one-sided by 0.3 to 1.3 fF.
+  Fix: a VSS shield between every two output tracks, shields around the tail and pair tracks, the
+  pair's tracks ordered D1, G1, G2, D2, and mirrored risers. ``layout/symmetry.py`` checks every
+  coupling against its image under the map (all within 0.2 fF or 2 %), and quad on the extraction
+  gives 0.074 deg at tt and 0.082 deg at ss_cold.
+
+Layout script slips on the way to a clean match
+  Each was shown by signoff's DRC or LVS, or by ``signoff extract``, and is fixed in
+  ``layout/moolo_core.tcl``: Magic's ``load`` read back the previous run's cell, so the script now
+  empties its folder first; resistor end contacts sorted by x shorted both ends of the latch loads
+  (both ends share one x), shorting IP, IN, QP, QN and VDDC; varactor feed lines crossing the m2
+  straps shorted VCTRL to VSS, so they moved to m3; a jog of the G1 bar put bit 7's bottom plate on
+  G1; the unit rows stopped short of their bar and left the first column's top plates floating; the
+  generated MIM's bottom plate reaches 1.46 um past its box and broke the m3-to-MIM spacing; a latch
+  gate stub fell on a load stub and shorted IP to QN; the new end shields sat on the inner load stubs
+  (m2 spacing), so every load position is now set from the shield.
+
+Varactor marks in Magic's rules (open, tool)
+  Magic's full rules mark the gate of every kit varactor (sky130_fd_pr__cap_var_lvt) as an
+  uncontacted tap (licon.16), and the generator's n-well encloses the gate contact's poly by 0.015 um
+  where varac.5 asks 0.15 um. A lone varactor from the kit's generator at 14 x 0.5 um gets both marks
+  (``tests/test_varactor_drc.py``). The script widens the n-well, which clears varac.5; licon.16 has
+  no fix in the drawing and stands in ``signoff/pending`` as a tool row. The kit's KLayout deck finds
+  nothing in the core.
+
+Phase noise at ss_cold on the drawn core
+  On the extraction, pn at ss_cold gave -107.14 dBc/Hz against -108 (code 45). df/dVB rose from
+  -471 to -608 MHz/V, so the pair's term (-109.8) and VB's term (-113.7) were the two largest, and
+  VB's noise at 1 MHz was the thermal noise of the 700 kohm filter resistor through its 4 pF. Fix:
+  the VB filter went to 12 pF (six 32 x 32 um MIMs). pn at ss_cold then gives -109.98 dBc/Hz, with
+  VB's term at -123.8 and the pair's at -112.7 (``signoff sim`` pn, ss_cold, extracted core).
+  That filter alone made the start fail: VB_FAST charges the filter from the stack replica's 45 uA,
+  and with 12 pF VB was still at 0.71 V 180 ns after the enable at ss_cold, so start's window saw an
+  unlocked divider. A fast replica, four times the stack replica and switched on only with VB_FAST,
+  now drives VB through its own switch at the same current density; start at ss_cold gives a t90 of
+  52.4 ns.
+
+Code search landing far from 1575.42 MHz
+  pn's first code search, one line through 1/f^2 at codes 64 and 192, picked code 45 at ss_cold on
+  the extraction, where the LO came out 11.2 MHz above 1575.42 MHz, because the band is not linear
+  in 1/f^2 over half its codes. A second step through the picked code and the nearer end landed
+  within 1.4 MHz there.
+
+Layout fault that the build itself refused
+  The first layout fault's build ran ``make layout``, which now also runs ``signoff extract``, and
+  that match refused the planted gate, so signoff counted the build's failure as no catch. The
+  fault's build now makes only the GDS, and LVS catches it.
+
 LO moving after LO_READY (review finding L4)
   In the first wake runs the LO at LO_READY was 1.43 MHz (cold start) and 2.98 MHz (restart) away
   from the LO 400 ns later, at tt. VB rose from 0.767 V to 0.781 V over that time while the replica

@@ -50,15 +50,14 @@ def noise_plot(path, points=None):
     return {name: np.real(values) for name, values in plot.items()}
 
 
-def referred_density(plot, instances, index=0):
-    """Noise of the given devices referred to the noise run's input source, at one frequency point.
+def device_density(plot, instances, index=0):
+    """Output noise of the given devices at one frequency point, in V^2/Hz.
 
     The device totals are the contributions whose names end in the model after the instance path
-    (onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8); the gain is the run's output over its input noise.
+    (onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8).
     """
-    total, referred = plot["onoise_spectrum"][index], plot["inoise_spectrum"][index]
-    if total <= 0 or referred <= 0:
-        raise MeasureError("the noise run has no output or input noise")
+    if not instances:
+        raise MeasureError("no device to take the noise of")
     found = 0.0
     for instance in instances:
         pattern = re.compile(rf"onoise\.m\.{re.escape(instance)}\.m\w+")
@@ -66,7 +65,16 @@ def referred_density(plot, instances, index=0):
         if len(names) != 1:
             raise MeasureError(f"expected one noise contribution of {instance}, found {len(names)}")
         found += plot[names[0]][index]
-    return found * referred / total
+    return found
+
+
+def referred_density(plot, instances, index=0):
+    """Noise of the given devices referred to the noise run's input source, at one frequency point;
+    the gain is the run's output over its input noise."""
+    total, referred = plot["onoise_spectrum"][index], plot["inoise_spectrum"][index]
+    if total <= 0 or referred <= 0:
+        raise MeasureError("the noise run has no output or input noise")
+    return device_density(plot, instances, index) * referred / total
 
 
 def admittance_slope(frequency, impedance):

@@ -18,16 +18,15 @@ COLUMNS = {
     "lo_qp": "v(lo_qp)",
     "lo_in": "v(lo_in)",
     "lo_qn": "v(lo_qn)",
-    "ibuf_i": "i(vbuf_i)",
-    "ibuf_q": "i(vbuf_q)",
+    "ibuf": "i(vbuf)",
     "isup": "i(vsup)",
 }
 
 # firing order with I leading Q
 OUTPUTS = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
 
-# about 30 LO cycles at the end of the run
-WINDOW = 19e-9
+# about 19 LO cycles at the end of the run
+WINDOW = 12e-9
 MIN_TANK_V = 0.1
 SETTLED = 0.02
 
@@ -104,8 +103,7 @@ def measure(table, window=WINDOW):
         "tank_amp_v": lock["tank_amplitude"],
         "vb_v": waves.average(t, table["vb"], start, stop),
         "vddc_v": 2 * level,
-        "ibuf_i_ma": 1e3 * waves.average(t, table["ibuf_i"], start, stop),
-        "ibuf_q_ma": 1e3 * waves.average(t, table["ibuf_q"], start, stop),
+        "ibuf_ma": 1e3 * waves.average(t, table["ibuf"], start, stop),
         "ivddc_ma": -1e3 * waves.average(t, table["isup"], start, stop),
     })
     return figures

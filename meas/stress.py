@@ -193,9 +193,20 @@ def _instance(words):
     return words[1:end - 1], words[end - 1]
 
 
-def devices(path, prefix):
+def cell_devices(path, cell, instance):
+    """Every rated device of subcircuit `cell` from the netlist file at path, flattened as if the
+    cell were placed once as `instance` on nets named after its own ports."""
+    subckts, _ = parse_netlist(path)
+    cell = cell.lower()
+    if cell not in subckts:
+        raise MeasureError(f"{path} holds no subcircuit {cell}")
+    return devices(path, instance, top=[[instance.lower(), *subckts[cell][1], cell]])
+
+
+def devices(path, prefix, top=None):
     """Every rated device under the instance path prefix (for example "xdut"), flattened."""
-    subckts, top = parse_netlist(path)
+    subckts, deck_top = parse_netlist(path)
+    top = deck_top if top is None else top
     prefix = prefix.lower().rstrip(".")
     found = []
 

@@ -13,7 +13,7 @@ COLUMNS = ["g1", "g2", "ip", "in"]
 CASES = ["c0_v0", "c0_v18", "c127_v0", "c127_v18", "c128_v0", "c128_v18", "c255_v0", "c255_v18",
          "c128_v02", "c128_v04", "c128_v08", "c128_v10", "c128_v14", "c128_v16"]
 STRESS_CASES = ["c0_v0", "c0_v18", "c255_v0", "c255_v18"]
-BLOCKS = ["xcore", "xbias", "xbuf_i", "xbuf_q"]
+BLOCKS = ["xcore", "xbias", "xbuf"]
 WINDOW = 20e-9
 MIN_TANK = 0.05
 

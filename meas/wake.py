@@ -55,6 +55,14 @@ def tank_amplitude_at(t, diff, at, f_tank):
     return amplitude(t, diff, at - 1.0 / f_tank, at)
 
 
+def start_peak(t, vddc, start, stop):
+    """Highest VDDC from start to stop (the LDO_START slot, core off)."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no VDDC samples from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return float(vddc[inside].max())
+
+
 def start_figures(t, s, level, marks, settled, steady):
     """Figures of one start: marks holds release, en_ldo, en_core, amp_ok, ready and the stretch's end."""
     found = {}
@@ -66,6 +74,7 @@ def start_figures(t, s, level, marks, settled, steady):
     for name in ("vddc", "vb"):
         found[f"{name}_en_core_v"] = float(np.interp(marks["en_core"], t, s[name]))
         found[f"{name}_amp_ok_v"] = float(np.interp(marks["amp_ok"], t, s[name]))
+    found["vddc_start_peak_v"] = start_peak(t, s["vddc"], marks["en_ldo"], marks["en_core"])
     after = (t >= marks["en_core"]) & (t <= marks["end"])
     found["vddc_min_v"] = float(s["vddc"][after].min())
     found["vddc_max_v"] = float(s["vddc"][after].max())
@@ -187,6 +196,7 @@ def worst_of(starts):
         "ldo_start_ns": max(start["ldo_start_ns"] for start in starts),
         "vddc_min_v": min(start["vddc_min_v"] for start in starts),
         "vddc_max_v": max(start["vddc_max_v"] for start in starts),
+        "vddc_start_peak_v": max(start["vddc_start_peak_v"] for start in starts),
         "f_ready_dev_mhz": max(start["f_ready_dev_mhz"] for start in starts),
         "amp_ok_share_min_pct": min(start["amp_ok_share_pct"] for start in starts),
         "amp_ok_share_max_pct": max(start["amp_ok_share_pct"] for start in starts),
@@ -215,3 +225,34 @@ def shifter_figures(columns, vin, vddl):
         found[f"shift_{name}_delay_ns"] = 1e9 * max(delays)
     found["shift_delay_ns"] = max(found.values())
     return found
+
+
+ENABLED_WINDOW = 20e-9
+VDDC_NOMINAL = 1.8
+VDDC_BAND = 0.1
+
+
+def ldo_start_figures(columns, vddl):
+    """The LDO's start in the shifter deck: time into 1 % of VDDC's enabled value, and VDDC's peak.
+
+    The enabled value is VDDC's mean over the last 20 ns before EN_LDO falls; the core stays off throughout.
+    MeasureError when that value is more than 10 % from 1.8 V, which means the LDO did not start.
+    """
+    t, vddc = columns["time"], columns["vddc"]
+    rise = edges(t, columns["en_ldo"], vddl / 2, True, 1, "en_ldo")[0]
+    fall = edges(t, columns["en_ldo"], vddl / 2, False, 1, "en_ldo")[0]
+    window = (t >= fall - ENABLED_WINDOW) & (t <= fall)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("EN_LDO falls too soon for an enabled VDDC")
+    enabled = float(vddc[window].mean())
+    if abs(enabled - VDDC_NOMINAL) > VDDC_BAND * VDDC_NOMINAL:
+        raise MeasureError(f"VDDC is {enabled:.3f} V before EN_LDO falls: the LDO did not start")
+    return {"vddc_enabled_v": enabled,
+            "ldo_start_ns": 1e9 * (rail_entry(t, vddc, enabled, RAIL_BAND, rise) - rise),
+            "vddc_start_peak_v": start_peak(t, vddc, rise, fall)}
+
+
+def read_shifter_raw(path):
+    """Time and every node voltage of the shifter deck's raw file."""
+    signals, voltages = raw.read_signals(path, {"time": "time", "vddc": "v(xdut.vddc)"})
+    return signals["time"], voltages

@@ -17,8 +17,7 @@ Xxfmr1 g1 vb d2 t2 moolo_xfmr
 Xxfmr2 g2 vb d1 t1 moolo_xfmr
 
 * LO buffers and amplitude detector
-Xbuf_i vddc VSS EN_CORE ip in LO_IP LO_IN moolo_lobuf
-Xbuf_q vddc VSS EN_CORE qp qn LO_QP LO_QN moolo_lobuf
+Xbuf vddc VSS EN_CORE ip in qp qn LO_IP LO_IN LO_QP LO_QN moolo_lobuf
 Xdetect vddc VDDL VSS EN_CORE g1 g2 ndet AMP_OK moolo_detect
 
 * estimated wire loads between blocks

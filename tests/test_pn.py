@@ -125,10 +125,21 @@ def test_slope_needs_rising_frequencies():
 
 def test_noise_run_and_referred_device():
     plot = pn.noise_plot(CASES / "pn_noise.txt", points=2)
-    assert plot["onoise_spectrum"][0] == pytest.approx(4e-16)
+    assert plot["onoise_spectrum"][0] * 1e16 == pytest.approx(4.0)
     # the device gives 3/4 of the output; the gain squared is 4, so 0.75e-16 at the input
     referred = pn.referred_density(plot, ["xcore.xm1"])
-    assert referred == pytest.approx(0.75e-16)
+    assert referred * 1e16 == pytest.approx(0.75)
+
+
+def test_device_noise_at_the_output():
+    plot = pn.noise_plot(CASES / "pn_noise.txt", points=2)
+    assert pn.device_density(plot, ["xcore.xm1"]) * 1e16 == pytest.approx(3.0)
+
+
+def test_device_noise_of_no_device_fails():
+    plot = pn.noise_plot(CASES / "pn_noise.txt", points=2)
+    with pytest.raises(MeasureError):
+        pn.device_density(plot, [])
 
 
 def test_referred_device_that_is_not_there_fails():

@@ -30,8 +30,7 @@ def table(delays=(0, 0.25, 0.5, 0.75), duties=(0.5, 0.5, 0.5, 0.5), f_tank=2 * F
         "vb": np.full_like(t, 0.75),
         "g1": 0.75 + 0.5 * oscillation,
         "g2": 0.75 - 0.5 * oscillation,
-        "ibuf_i": np.full_like(t, 0.9e-3),
-        "ibuf_q": np.full_like(t, 1.1e-3),
+        "ibuf": np.full_like(t, 2.0e-3),
         "isup": np.full_like(t, -7e-3),
     }
     for name, delay, duty in zip(quad.OUTPUTS, delays, duties):
@@ -66,8 +65,7 @@ def test_ideal_quadrature(tmp_path, monkeypatch, capsys):
     assert figures["duty_max_pct"] == pytest.approx(50.0, abs=0.05)
     assert figures["f_lo_mhz"] == pytest.approx(F_LO / 1e6, rel=1e-4)
     assert figures["tank_amp_v"] == pytest.approx(0.6, rel=1e-3)
-    assert figures["ibuf_i_ma"] == pytest.approx(0.9)
-    assert figures["ibuf_q_ma"] == pytest.approx(1.1)
+    assert figures["ibuf_ma"] == pytest.approx(2.0)
     assert figures["ivddc_ma"] == pytest.approx(7.0)
     assert figures["elapsed_s"] == pytest.approx(21.45)
 

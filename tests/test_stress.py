@@ -7,6 +7,7 @@ from meas import stress
 from meas.waves import MeasureError
 
 DECK = Path(__file__).parent / "cases" / "stress_deck.sp"
+CELLS = Path(__file__).parent / "cases" / "stress_cells.spice"
 TIME = np.linspace(0, 10e-9, 11)
 
 
@@ -28,6 +29,18 @@ def test_hierarchy_and_net_names():
     assert found["xdut.xm2"].nets == ("sup", "xdut.gate", "xdut.mid", "0")
     assert found["xdut.xtank.xv1"].nets == ("xdut.gate", "out", "0")
     assert found["xdut.xm1"].model == "sky130_fd_pr__nfet_01v8"
+
+
+def test_cell_placed_on_its_own_ports():
+    found = {device.name: device for device in stress.cell_devices(CELLS, "block", "xcore")}
+    assert sorted(found) == ["xcore.xc1", "xcore.xm1", "xcore.xm2", "xcore.xtank.xv1"]
+    assert found["xcore.xm2"].nets == ("vin", "xcore.gate", "xcore.mid", "vss")
+    assert found["xcore.xtank.xv1"].nets == ("xcore.gate", "out", "vss")
+
+
+def test_cell_that_is_not_there_fails():
+    with pytest.raises(MeasureError, match="absent_block"):
+        stress.cell_devices(CELLS, "absent_block", "xcore")
 
 
 def test_gate_of_5v_device_is_rated_5v5():

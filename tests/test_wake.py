@@ -101,12 +101,52 @@ def test_start_figures_read_the_amplitude_share_and_the_frequency():
     assert found["vddc_min_v"] == pytest.approx(1.8)
 
 
+def test_start_peak_counts_ldo_start_alone():
+    t, s = oscillating_run()
+    s["vddc"] = np.where(t > 100e-9, 1.8, 0.0) + 0.15 * np.exp(-((t - 200e-9) / 10e-9) ** 2) \
+        + 0.3 * np.exp(-((t - 600e-9) / 10e-9) ** 2) + 0.5 * np.exp(-((t - 50e-9) / 5e-9) ** 2)
+    marks = {"release": 10e-9, "en_ldo": 100e-9, "en_core": 400e-9, "amp_ok": 450e-9, "ready": 650e-9, "end": 900e-9}
+    steady = wake.osc.tank_lock(t, s["g1"], s["g2"], s["lo_ip"], s["lo_in"], 850e-9, 900e-9, 0.1)
+    found = wake.start_figures(t, s, 0.9, marks, {"vddc": 1.8, "vb": 0.75}, steady)
+    assert found["vddc_start_peak_v"] == pytest.approx(1.95, abs=1e-3)
+    assert found["vddc_max_v"] == pytest.approx(2.1, abs=1e-3)
+
+
+def ldo_start_columns(peak=0.1, enabled=1.81):
+    """EN_LDO from 50 to 450 ns; VDDC ramps from 150 to 190 ns, then a bump of the given height at 260 ns."""
+    t = np.arange(0, 600e-9, 0.1e-9)
+    en = 1.6 * ((t >= 50e-9) & (t < 450e-9))
+    rail = enabled * np.clip((t - 150e-9) / 40e-9, 0, 1) * (t < 450e-9)
+    bump = peak * np.exp(-((t - 260e-9) / 8e-9) ** 2)
+    late = 0.4 * np.exp(-((t - 500e-9) / 8e-9) ** 2)
+    return {"time": t, "en_ldo": en, "vddc": rail + bump + late}
+
+
+def test_ldo_start_reads_the_peak_and_the_entry():
+    found = wake.ldo_start_figures(ldo_start_columns(0.1), 1.6)
+    assert found["vddc_start_peak_v"] == pytest.approx(1.91, abs=1e-3)
+    assert found["vddc_enabled_v"] == pytest.approx(1.81, abs=1e-3)
+    assert found["ldo_start_ns"] == pytest.approx(1e9 * (150e-9 + 0.99 * 40e-9 - 50e-9), abs=0.3)
+    flat = wake.ldo_start_figures(ldo_start_columns(0.0), 1.6)
+    assert flat["vddc_start_peak_v"] == pytest.approx(1.81, abs=1e-3)
+
+
+def test_an_ldo_that_does_not_start_fails():
+    with pytest.raises(MeasureError):
+        wake.ldo_start_figures(ldo_start_columns(0.0, enabled=0.001), 1.6)
+    columns = ldo_start_columns()
+    columns["en_ldo"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasureError):
+        wake.ldo_start_figures(columns, 1.6)
+
+
 def test_worst_of_takes_the_worse_start_in_either_order():
-    cold = {"ldo_start_ns": 150.0, "vddc_min_v": 1.75, "vddc_max_v": 1.82, "f_ready_dev_mhz": 0.4, "amp_ok_share_pct": 80.0}
-    restart = {"ldo_start_ns": 120.0, "vddc_min_v": 1.70, "vddc_max_v": 1.85, "f_ready_dev_mhz": 1.2,
-               "amp_ok_share_pct": 90.0}
-    expected = {"ldo_start_ns": 150.0, "vddc_min_v": 1.70, "vddc_max_v": 1.85, "f_ready_dev_mhz": 1.2,
-                "amp_ok_share_min_pct": 80.0, "amp_ok_share_max_pct": 90.0}
+    cold = {"ldo_start_ns": 150.0, "vddc_min_v": 1.75, "vddc_max_v": 1.82, "vddc_start_peak_v": 1.84,
+            "f_ready_dev_mhz": 0.4, "amp_ok_share_pct": 80.0}
+    restart = {"ldo_start_ns": 120.0, "vddc_min_v": 1.70, "vddc_max_v": 1.85, "vddc_start_peak_v": 1.81,
+               "f_ready_dev_mhz": 1.2, "amp_ok_share_pct": 90.0}
+    expected = {"ldo_start_ns": 150.0, "vddc_min_v": 1.70, "vddc_max_v": 1.85, "vddc_start_peak_v": 1.84,
+                "f_ready_dev_mhz": 1.2, "amp_ok_share_min_pct": 80.0, "amp_ok_share_max_pct": 90.0}
     assert wake.worst_of([cold, restart]) == expected
     assert wake.worst_of([restart, cold]) == expected
 

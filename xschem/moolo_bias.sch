@@ -109,14 +109,26 @@ C {sky130_fd_pr/res_high_po.sym} 0 850 0 0 {name=RF W=0.35 L=700 model=res_high_
 C {lab_pin.sym} 0 820 0 0 {name=l67 lab=VBR}
 C {lab_pin.sym} 0 880 0 0 {name=l68 lab=VB}
 C {lab_pin.sym} -20 850 0 0 {name=l69 lab=VSS}
-T {700 kohm, 57 kHz with CF} 40 890 0 0 0.18 0.18 {}
+T {700 kohm, 19 kHz with CF} 40 890 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 850 0 0 {name=CF1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 820 0 0 {name=l70 lab=VB}
 C {lab_pin.sym} 200 880 0 0 {name=l71 lab=VSS}
-T {4 pF in two, also the primaries common-mode return} 240 890 0 0 0.18 0.18 {}
+T {12 pF in six: RF's own noise at 1 MHz sets the VB term of the phase noise} 240 890 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 850 0 0 {name=CF2 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 820 0 0 {name=l72 lab=VB}
 C {lab_pin.sym} 400 880 0 0 {name=l73 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=CF3 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 970 0 0 {name=lcft3 lab=VB}
+C {lab_pin.sym} 200 1030 0 0 {name=lcfb3 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=CF4 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 400 970 0 0 {name=lcft4 lab=VB}
+C {lab_pin.sym} 400 1030 0 0 {name=lcfb4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1150 0 0 {name=CF5 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 1120 0 0 {name=lcft5 lab=VB}
+C {lab_pin.sym} 200 1180 0 0 {name=lcfb5 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1150 0 0 {name=CF6 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 400 1120 0 0 {name=lcft6 lab=VB}
+C {lab_pin.sym} 400 1180 0 0 {name=lcfb6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 850 0 0 {name=MFAST W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 820 0 0 {name=l74 lab=VBR}
 C {lab_pin.sym} 580 850 0 0 {name=l75 lab=FAST}
@@ -170,3 +182,51 @@ C {lab_pin.sym} 1180 1850 0 0 {name=l107 lab=ENB}
 C {lab_pin.sym} 1220 1880 0 0 {name=l108 lab=VSS}
 C {lab_pin.sym} 1220 1850 0 0 {name=l109 lab=VSS}
 T {fully-on 5 V nfets are 2 um long, since shorter ones give negative thermal noise in the kit model} 40 -300 0 0 0.18 0.18 {}
+T {fast replica: four times the stack replica, on only with VB_FAST, so the filter charges in time} 0 1200 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1350 0 0 {name=MRONF W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1320 0 0 {name=lfr1 lab=VDDC}
+C {lab_pin.sym} -20 1350 0 0 {name=lfr2 lab=FASTB}
+C {lab_pin.sym} 20 1380 0 0 {name=lfr3 lab=RTOPF}
+C {lab_pin.sym} 20 1350 0 0 {name=lfr4 lab=VDDC}
+T {header, on with VB_FAST} 40 1390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1350 0 0 {name=RRF1 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 200 1320 0 0 {name=lfr5 lab=RTOPF}
+C {lab_pin.sym} 200 1380 0 0 {name=lfr6 lab=RF1}
+C {lab_pin.sym} 180 1350 0 0 {name=lfr7 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 1350 0 0 {name=RRF2 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 300 1320 0 0 {name=lfr8 lab=RF1}
+C {lab_pin.sym} 300 1380 0 0 {name=lfr9 lab=RF2}
+C {lab_pin.sym} 280 1350 0 0 {name=lfr10 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 1350 0 0 {name=RRF3 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 400 1320 0 0 {name=lfr11 lab=RF2}
+C {lab_pin.sym} 400 1380 0 0 {name=lfr12 lab=RF3}
+C {lab_pin.sym} 380 1350 0 0 {name=lfr13 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 500 1350 0 0 {name=RRF4 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 500 1320 0 0 {name=lfr14 lab=RF3}
+C {lab_pin.sym} 500 1380 0 0 {name=lfr15 lab=RF4}
+C {lab_pin.sym} 480 1350 0 0 {name=lfr16 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 1350 0 0 {name=RRF5 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 600 1320 0 0 {name=lfr17 lab=RF4}
+C {lab_pin.sym} 600 1380 0 0 {name=lfr18 lab=RF5}
+C {lab_pin.sym} 580 1350 0 0 {name=lfr19 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1350 0 0 {name=RRF6 W=1.6 L=2.5 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 700 1320 0 0 {name=lfr20 lab=RF5}
+C {lab_pin.sym} 700 1380 0 0 {name=lfr21 lab=LRF}
+C {lab_pin.sym} 680 1350 0 0 {name=lfr22 lab=VSS}
+T {four R_L units in parallel at each step} 240 1390 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1550 0 0 {name=MLRF W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1520 0 0 {name=lfr23 lab=LRF}
+C {lab_pin.sym} -20 1550 0 0 {name=lfr24 lab=LRF}
+C {lab_pin.sym} 20 1580 0 0 {name=lfr25 lab=VBRF}
+C {lab_pin.sym} 20 1550 0 0 {name=lfr26 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1550 0 0 {name=MPRF W=16 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1520 0 0 {name=lfr27 lab=VBRF}
+C {lab_pin.sym} 180 1550 0 0 {name=lfr28 lab=VBRF}
+C {lab_pin.sym} 220 1580 0 0 {name=lfr29 lab=VSS}
+C {lab_pin.sym} 220 1550 0 0 {name=lfr30 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1550 0 0 {name=MFASTF W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1520 0 0 {name=lfr31 lab=VBRF}
+C {lab_pin.sym} 380 1550 0 0 {name=lfr32 lab=FAST}
+C {lab_pin.sym} 420 1580 0 0 {name=lfr33 lab=VB}
+C {lab_pin.sym} 420 1550 0 0 {name=lfr34 lab=VSS}
+T {same current density as the replica, so VBRF settles at VBR} 40 1590 0 0 0.18 0.18 {}

@@ -57,37 +57,6 @@ C {lab_pin.sym} 1000 100 0 0 {name=l22 lab=IN}
 C {lab_pin.sym} 1200 120 0 0 {name=l23 lab=QP}
 C {lab_pin.sym} 1200 140 0 0 {name=l24 lab=QN}
 T {B follows A by a quarter LO period, so I leads Q} 600 200 0 0 0 0.18 0.18 {}
-T {estimated wiring} 1600 -200 0 0 0 0.25 0.25 {}
-C {capa.sym} 1600 0 0 0 {name=Cwire_G1 m=1 value=10f}
-C {lab_pin.sym} 1600 -30 0 0 {name=l25 lab=G1}
-C {lab_pin.sym} 1600 30 0 0 {name=l26 lab=VSS}
-C {capa.sym} 1720 0 0 0 {name=Cwire_G2 m=1 value=10f}
-C {lab_pin.sym} 1720 -30 0 0 {name=l27 lab=G2}
-C {lab_pin.sym} 1720 30 0 0 {name=l28 lab=VSS}
-C {capa.sym} 1840 0 0 0 {name=Cwire_D1 m=1 value=5f}
-C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=D1}
-C {lab_pin.sym} 1840 30 0 0 {name=l30 lab=VSS}
-C {capa.sym} 1960 0 0 0 {name=Cwire_D2 m=1 value=5f}
-C {lab_pin.sym} 1960 -30 0 0 {name=l31 lab=D2}
-C {lab_pin.sym} 1960 30 0 0 {name=l32 lab=VSS}
-C {capa.sym} 2080 0 0 0 {name=Cwire_T1 m=1 value=5f}
-C {lab_pin.sym} 2080 -30 0 0 {name=l33 lab=T1}
-C {lab_pin.sym} 2080 30 0 0 {name=l34 lab=VSS}
-C {capa.sym} 2200 0 0 0 {name=Cwire_T2 m=1 value=5f}
-C {lab_pin.sym} 2200 -30 0 0 {name=l35 lab=T2}
-C {lab_pin.sym} 2200 30 0 0 {name=l36 lab=VSS}
-C {capa.sym} 2320 0 0 0 {name=Cwire_IP m=1 value=5f}
-C {lab_pin.sym} 2320 -30 0 0 {name=l37 lab=IP}
-C {lab_pin.sym} 2320 30 0 0 {name=l38 lab=VSS}
-C {capa.sym} 2440 0 0 0 {name=Cwire_IN m=1 value=5f}
-C {lab_pin.sym} 2440 -30 0 0 {name=l39 lab=IN}
-C {lab_pin.sym} 2440 30 0 0 {name=l40 lab=VSS}
-C {capa.sym} 2560 0 0 0 {name=Cwire_QP m=1 value=5f}
-C {lab_pin.sym} 2560 -30 0 0 {name=l41 lab=QP}
-C {lab_pin.sym} 2560 30 0 0 {name=l42 lab=VSS}
-C {capa.sym} 2680 0 0 0 {name=Cwire_QN m=1 value=5f}
-C {lab_pin.sym} 2680 -30 0 0 {name=l43 lab=QN}
-C {lab_pin.sym} 2680 30 0 0 {name=l44 lab=VSS}
 T {varactors, three bias points to spread the C-V over VCTRL} 0 400 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CCA1 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l45 lab=G1}
@@ -599,14 +568,14 @@ C {lab_pin.sym} 1620 5070 0 0 {name=l427 lab=SW7}
 C {lab_pin.sym} 1580 5100 0 0 {name=l428 lab=NB7}
 C {lab_pin.sym} 1620 5130 0 0 {name=l429 lab=VSS}
 C {lab_pin.sym} 1620 5100 0 0 {name=l430 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5400 0 0 {name=CFG1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5400 0 0 {name=CFG1 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 5370 0 0 {name=ltCFG1 lab=G1}
 C {lab_pin.sym} 0 5430 0 0 {name=lbCFG1 lab=VSS}
-T {fixed tank trim: code 128 lands at 3.15 GHz} 40 5440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 5400 0 0 {name=CFG2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed tank trim, sized with the extracted wiring on G1 and G2} 40 5440 0 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 5400 0 0 {name=CFG2 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 5370 0 0 {name=ltCFG2 lab=G2}
 C {lab_pin.sym} 400 5430 0 0 {name=lbCFG2 lab=VSS}
-T {fixed tank trim: code 128 lands at 3.15 GHz} 440 5440 0 0 0 0.18 0.18 {}
+T {fixed tank trim, sized with the extracted wiring on G1 and G2} 440 5440 0 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 5400 0 0 {name=CLIP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 5370 0 0 {name=ltCLIP lab=IP}
 C {lab_pin.sym} 800 5430 0 0 {name=lbCLIP lab=VSS}

@@ -93,15 +93,15 @@ C {lab_pin.sym} 1480 800 0 0 {name=l54 lab=VSS}
 T {p cascode bias, 0.65 V keeps the units saturated} 1540 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 800 0 0 {name=M13 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 0 {name=l55 lab=VIN}
-C {lab_pin.sym} 1980 800 0 0 {name=l56 lab=END}
+C {lab_pin.sym} 1980 800 0 0 {name=l56 lab=EN}
 C {lab_pin.sym} 2020 830 0 0 {name=l57 lab=PG}
 C {lab_pin.sym} 2020 800 0 0 {name=l58 lab=VIN}
-T {p mirror off in power-down and until END} 2040 850 0 0 0.2 0.2 {}
+T {p mirror off in power-down; NBIAS is held at VSS until ENB falls anyway} 2040 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R3 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l59 lab=EN}
 C {lab_pin.sym} 0 1230 0 0 {name=l60 lab=END}
 C {lab_pin.sym} -20 1200 0 0 {name=l61 lab=VSS}
-T {END follows EN about 50 ns late, so the NCAS kick outlasts the shifter's slow ENB fall at ss_hot} 40 1250 0 0 0.2 0.2 {}
+T {END rises about 50 ns after ENB falls, which sets the NCAS kick's length} 40 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 500 1170 0 0 {name=l62 lab=END}
 C {lab_pin.sym} 500 1230 0 0 {name=l63 lab=VSS}
@@ -314,3 +314,9 @@ C {lab_pin.sym} -20 4400 0 0 {name=l205 lab=FAST}
 C {lab_pin.sym} 20 4430 0 0 {name=l206 lab=VREF}
 C {lab_pin.sym} 20 4400 0 0 {name=l207 lab=VSS}
 T {n half of the R6 short: M32 alone is weak while VBUF is still low at ss_hot; off once running} 40 4450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 4400 0 0 {name=M44 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 520 4370 0 0 {name=l208 lab=END}
+C {lab_pin.sym} 480 4400 0 0 {name=l209 lab=ENB}
+C {lab_pin.sym} 520 4430 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 520 4400 0 0 {name=l211 lab=VSS}
+T {holds END low until the pin switch closes; a kick timed from EN ended before the slow ENB fall at sf, 85 C, and the pin's charge then ran the VREF copy 60 % high} 540 4450 0 0 0.2 0.2 {}

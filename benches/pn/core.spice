@@ -5,6 +5,7 @@
 .param dvb=0
 .param vctrl={vctrl_mid}
 .param kick=1m
+.param dit=0
 
 * core rail at the LDO's target, moved by dvddc
 Vvddc vddc 0 {vddc_core + dvddc}
@@ -24,9 +25,8 @@ Vvddl vddl 0 {vddl}
 Ren_core vddl en_core 1k
 Rvb_fast vb_fast 0 1k
 
-* code 128, VCTRL from the loop filter
-Rcode7 vddl code7 1k
-Rcode_low code_low 0 1k
+* bank code from the run's parameter, VCTRL from the loop filter
+.include ../common/bank_code.spice
 Vctrl vctrl_src 0 {vctrl}
 Rctrl vctrl_src vctrl 10k
 
@@ -36,14 +36,13 @@ Xbias vddc 0 nbias en_core vb_fast vb_bias ndet moolo_bias
 Vstep_vb vb vb_bias {dvb}
 
 Xcore vddc 0 g1 g2 d1 d2 t1 t2 ip in qp qn vctrl
-+ code_low code_low code_low code_low code_low code_low code_low code7 moolo_core
++ code0 code1 code2 code3 code4 code5 code6 code7 moolo_core
 Xxfmr1 g1 vb d2 t2 moolo_xfmr
 Xxfmr2 g2 vb d1 t1 moolo_xfmr
 Xdetect vddc vddl 0 en_core g1 g2 ndet amp_ok moolo_detect
 
 * LO buffers with their mixer gates
-Xbuf_i vddc 0 en_core ip in lo_ip lo_in moolo_lobuf
-Xbuf_q vddc 0 en_core qp qn lo_qp lo_qn moolo_lobuf
+Xbuf vddc 0 en_core ip in qp qn lo_ip lo_in lo_qp lo_qn moolo_lobuf
 Xmix_ip 0 lo_ip 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 Xmix_in 0 lo_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 Xmix_qp 0 lo_qp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
@@ -61,6 +60,11 @@ Cw_lo_ip lo_ip 0 15f
 Cw_lo_in lo_in 0 15f
 Cw_lo_qp lo_qp 0 15f
 Cw_lo_qn lo_qn 0 15f
+
+* A common current into the latches' tails moves their common mode as the latches' own
+* low-frequency noise does, so a run can measure the LO against it.
+Itail1 vddc t1 {dit}
+Itail2 vddc t2 {dit}
 
 * The operating point is balanced: a 100 ps current pulse into the gates starts the tank.
 Ikick g1 g2 pulse(0 {kick} 100p 10p 10p 100p 1)

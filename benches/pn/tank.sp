@@ -1,4 +1,4 @@
-* moolo pn tank: noise of the core referred to a current across the tank, and the ladder taps at the offset
+* moolo pn tank: noise of the core referred to a current across the tank, the ladder taps and the latches' tails at the offset
 * (body of a deck; benches/pn.py puts the corner's models, the cells and the run's parameters in front)
 
 .include $ROOT/benches/common/sources.spice
@@ -7,6 +7,9 @@
 * differential test current across the tank: the impedance for the admittance slope, and
 * the input to which .noise refers the noise of every device
 Itest g1 g2 dc 0 ac 1
+
+* common mode of the latches' tails, where their low-frequency noise moves the stack
+Btail tail 0 v=0.5*(v(t1)+v(t2))
 
 .control
 set num_threads=1
@@ -19,7 +22,7 @@ op
 ac lin 3 $&f_below $&f_above
 write tank_ac.raw v(g1) v(g2)
 
-* Each noise run makes a spectral plot and an integrated one, so the spectra are noise1, 3, 5, 7 and 9.
+* Each noise run makes a spectral plot and an integrated one, so the spectra are noise1, 3, 5, 7, 9 and 11.
 noise v(g1,g2) itest lin 3 $&f_below $&f_above 1
 setplot noise1
 write tank_noise.raw all
@@ -41,6 +44,11 @@ alter @vstep_vb[acmag] = 1
 noise v(isense) vstep_vb lin 2 $&offset $&offset_above 1
 setplot noise9
 write pair_vb.raw all
+
+* every device's noise at the tails' common mode; the bench keeps the latches' own
+noise v(tail) vstep_vb lin 2 $&offset $&offset_above 1
+setplot noise11
+write latch_tail.raw all
 .endc
 
 .end

@@ -87,10 +87,19 @@ Cwire_in lo_in 0 15f
 Cwire_qp lo_qp 0 15f
 Cwire_qn lo_qn 0 15f
 
-* operating point: varactor and tank nodes start at their power-down values (the kit's cosh overflows otherwise)
-.nodeset v(xdut.g1)=0 v(xdut.g2)=0 v(xdut.vb)=0
+* operating point: varactor, tank and LDO nodes start at their power-down values, the LDO's upper nodes at
+* VIN (the kit's cosh overflows in source stepping otherwise)
+.nodeset v(xdut.g1)=0 v(xdut.g2)=0 v(xdut.vb)=0 v(xdut.vddc)=0 v(xdut.nbias)=0
 .nodeset v(xdut.xcore.nva1)=0 v(xdut.xcore.nva2)=0 v(xdut.xcore.nva3)=0
 .nodeset v(xdut.xcore.nvb1)=0 v(xdut.xcore.nvb2)=0 v(xdut.xcore.nvb3)=0
+.nodeset v(xdut.xldo.pgate)={vdd} v(xdut.xldo.nz)={vdd} v(xdut.xldo.pg)={vdd}
+.nodeset v(xdut.xldo.pc)={vdd} v(xdut.xldo.pk)={vdd} v(xdut.xldo.py)={vdd}
+.nodeset v(xdut.xldo.pz)={vdd} v(xdut.xldo.pb)={vdd} v(xdut.xldo.pt)={vdd}
+.nodeset v(xdut.xldo.bc)={vdd} v(xdut.xldo.bm)={vdd - 0.5} v(xdut.xldo.nm)={vdd - 0.5}
+.nodeset v(xdut.xldo.ncas)=0 v(xdut.xldo.ncd)=0 v(xdut.xldo.nx)=0 v(xdut.xldo.ny)=0 v(xdut.xldo.end)=0
+.nodeset v(xdut.xldo.vrefr)=0 v(xdut.xldo.vbuf)=0 v(xdut.xldo.vref)=0 v(xdut.xldo.fb)=0
+.nodeset v(xdut.xldo.bt)=0 v(xdut.xldo.d1)=0 v(xdut.xldo.d2)=0 v(xdut.xldo.bg)=0 v(xdut.xldo.bgd)=0
+.nodeset v(xdut.xldo.ntail)=0 v(xdut.xldo.nt)=0
 .option gminsteps=0
 
 .save v(refclk) v(pd) v(lo_ready) v(done) i(vvin)
