@@ -1,10 +1,12 @@
 Design failures
 ===============
 
-Each entry: what failed, its cause, its fix. The figures of the entries down to the LO buffer's
-are from the schematic, simulated with `signoff sim`, the sign-off's model set. The entries from
-"Kit MOS binning" on come from the first landing, whose development decks ran under the kit's
-classic ``.lib``; their figures are kept as history and are superseded by the entries above.
+Each entry: what failed, its cause, its fix. The figures of the entries above "Kit MOS binning"
+were simulated with `signoff sim`, the sign-off's model set. The entries above "LO moving after
+LO_READY" come from the work on the drawn core, the buffer and the crossings, and say whether the
+core was its schematic or its extraction; from "LO moving after LO_READY" down to the LO buffer's the core was its schematic. The entries from "Kit MOS
+binning" on come from the first landing, whose development decks ran under the kit's classic
+``.lib``; their figures are kept as history and are superseded by the entries above.
 
 Quadrature and duty over mismatch (review finding R3-1)
   With the old buffer the 30 seeds at ss_cold gave 6.86 deg and a duty of 52.38 % (quad, schematic).
@@ -35,6 +37,35 @@ Quadrature and duty over mismatch (review finding R3-1)
   first inverters' outputs raised the block sigma to 5 deg; a replica-biased first inverter gave a
   duty of 55 % at ss_cold; the block bench read 0.8 deg with no mismatch until it ran long enough
   for the coupling capacitors to settle (it now measures from 12 ns of a 15.5 ns run).
+
+LDO overshoot and a failed start at the crossings (review finding R3-6)
+  At sf, 85 C, VIN 3.0 V with low passives, VDDC overshot to 1.997 V during LDO_START; at ss, 85 C
+  with low passives it reached 2.046 V (104.9 % of the 1.8 V rating), and at ff, -40 C with high
+  passives the LDO never started (``ldo_start`` bench of the crossings configuration). Cause: two
+  races around END, the RC copy of EN that times the NCAS kick and also gated M13, which holds the
+  p mirror off. The enable shifter's ENB falls 10 to 24 ns after EN, so at the hot crossing the
+  kick ended before the IBIAS pin's switch had closed, the pin's stored charge (2.7 to 3.5 V from
+  power-down) held NBIAS near 2.1 V for about 50 ns, and the VREF copy drove VREFR to 2.41 V, which
+  REF_FAST passed on to VREF. At the cold crossing M13 let go only after the kick had stopped, and
+  the bias loop sat at zero current. Three attempts, each an ``ldo_start`` run at every corner and
+  crossing:
+
+  1. As committed: the peaks and the failed start above; the slowest start 252.9 ns.
+  2. M44 (a 5 V nfet, 1/0.5 um) holds END low while ENB is high, so the kick starts only once the
+     pin switch has closed: 1.851 V at the hot crossing, but no start at ss_cold (the second race).
+  3. M44, and M13 gated by EN instead of END (kept): 1.812 to 1.843 V at all 13 corners, starts in
+     99.9 to 202.6 ns, and ldo_ac unchanged at 51.6 to 83.6 deg and 15.2 to 36.0 dB.
+
+Wake operating point at ss_cold after the LDO change
+  The first ss_cold wake run after the change stopped on the varactor model's cosh overflow in the
+  operating point (b.xdut.xcore.xcvb3.bcg). The wake and shifter decks now seed the LDO's
+  power-down nodes as well, and the ss_cold and tt wakes converge without source stepping.
+
+Push operating point without the buffer's seeds
+  push seeded the old buffers' inner nodes by name. With the new buffer cell those names were gone,
+  and at ff_cold Newton failed, source stepping took over and the varactor model's cosh overflowed
+  (push, ``signoff sim`` at ff_cold). The deck now seeds the new buffer's nodes and the fast
+  replica's at their tt values and converges directly at ff_cold and tt.
 
 Band pulled down by the drawn core's wiring
   The first extraction of the drawn core put 146 fF of wiring on each tank gate (G1, G2) and 40 fF
