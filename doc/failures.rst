@@ -73,9 +73,15 @@ Band pulled down by the drawn core's wiring
   the bank's bottom plates and from the long pair and bank bars to VSS. The core alone then reached
   only 1654 MHz at code 0 and VCTRL 1.8 V at ss_hot (core_tune, ``signoff sim`` on the extraction),
   4 MHz above core_tuning_top, and the tune bench's upper edge would have fallen below tune_high.
-  Fix: the fixed tank MIMs (CFG1, CFG2) went from 10 x 10 um to 7.5 x 7.5 um, about 90 fF less on
-  each gate. On the extraction, tune gives 1.434 GHz at the low edge (ff_hot) and 1.742 GHz at the
-  high edge (ss_hot), and core_tune 1745 MHz at ss_hot.
+  First fix: the fixed tank MIMs (CFG1, CFG2) went from 10 x 10 um to 7.5 x 7.5 um, about 90 fF
+  less on each gate. On the extraction, tune gave 1.434 GHz at the low edge (ff_hot) and 1.742 GHz
+  at the high edge (ss_hot), and core_tune 1745 MHz at ss_hot. That balanced the band's edges but
+  left its middle low: top at tt then ran at 1481.0 MHz at code 128, against function_tt's 1543.9
+  to 1606.9 MHz, because the wiring is fixed capacitance and narrows the band's relative range.
+  From the quad bench's code search at tt (1/f^2 against the code is a line of slope 1.024e-3 per
+  code, in GHz^-2) and the frequency shift of the first fix, CFG1 and CFG2 went to 2.7 x 2.7 um,
+  which puts code 128 near 1555 MHz in top and leaves the low edge about 12 MHz under 1.50 GHz at
+  ff_hot by that estimate.
 
 Quadrature error from the drawn core's cross-coupling
   With no mismatch, quad gave 1.03 deg on the first extraction at tt against 0.012 deg on the

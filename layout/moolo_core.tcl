@@ -19,7 +19,8 @@ set coupler_side 7.5
 set feed_l 18.5
 set ladder_l {14 16 23 30}        ;# VDDC-VV3, VV3-VV2, VV2-VV1, VV1-VSS
 set decap_side 20
-set fixed_side 7.5           ;# tank MIMs to VSS, sized after the extracted wiring
+set fixed_side 0             ;# no fixed tank MIM: the extracted wiring takes its place
+set fixed_room 2.7           ;# floorplan space kept for one
 set output_cap_side 7
 
 # grid pitches
@@ -804,7 +805,7 @@ set varactor_params [list w $varactor_w l $varactor_l dev_sub_dist 0.3]
 lassign [size_of sky130_fd_pr__cap_var_lvt $varactor_params] varactor_dx varactor_dy
 set feed_params [list l $feed_l]
 lassign [size_of sky130_fd_pr__res_high_po_0p35 $feed_params] feed_dx feed_dy
-set fixed_params [list w $fixed_side l $fixed_side]
+set fixed_params [list w $fixed_room l $fixed_room]
 lassign [size_of sky130_fd_pr__cap_mim_m3_1 $fixed_params] fixed_dx fixed_dy
 
 # the generated MIM's bottom plate reaches 1.46 um past its bounding box on the right
@@ -886,18 +887,21 @@ foreach side {A B} sign {-1 1} spine [list $spine_a $spine_b] {
     }
 
     # fixed tank capacitor above the sets
-    set xf [expr {$sign < 0 ? $block_inner - $fixed_dx : $block_inner}]
-    set f [device XCF${side} sky130_fd_pr__cap_mim_m3_1 [snapped $xf] $fixed_y $fixed_params]
-    set plate [lindex [dict get $f mimcapcontact] 0]
-    lassign [centre $plate] px py
-    vwire metal4 $px $g_line [lindex $plate 1] 0.8
-    set strip [lindex [dict get $f via3] 0]
-    lassign [centre $strip] sx sy
-    set top_y [expr {[lindex $strip 3] + 1.7}]
-    vwire metal4 $sx [lindex $strip 3] $top_y 0.4
-    stack $sx $top_y 1 4
-    hwire metal1 $sx [strap_x $side VSS] $top_y 0.4
-    contact 1 [strap_x $side VSS] $top_y
+    if {$fixed_side > 0} {
+        set fixed_params [list w $fixed_side l $fixed_side]
+        set xf [expr {$sign < 0 ? $block_inner - $fixed_dx : $block_inner}]
+        set f [device XCF${side} sky130_fd_pr__cap_mim_m3_1 [snapped $xf] $fixed_y $fixed_params]
+        set plate [lindex [dict get $f mimcapcontact] 0]
+        lassign [centre $plate] px py
+        vwire metal4 $px $g_line [lindex $plate 1] 0.8
+        set strip [lindex [dict get $f via3] 0]
+        lassign [centre $strip] sx sy
+        set top_y [expr {[lindex $strip 3] + 1.7}]
+        vwire metal4 $sx [lindex $strip 3] $top_y 0.4
+        stack $sx $top_y 1 4
+        hwire metal1 $sx [strap_x $side VSS] $top_y 0.4
+        contact 1 [strap_x $side VSS] $top_y
+    }
 
     # G line to the spine
     set far [expr {$sign < 0 ? $block_inner - 3 * $set_w - 1.0 : $block_inner + 3 * $set_w + 3.5}]

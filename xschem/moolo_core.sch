@@ -568,14 +568,6 @@ C {lab_pin.sym} 1620 5070 0 0 {name=l427 lab=SW7}
 C {lab_pin.sym} 1580 5100 0 0 {name=l428 lab=NB7}
 C {lab_pin.sym} 1620 5130 0 0 {name=l429 lab=VSS}
 C {lab_pin.sym} 1620 5100 0 0 {name=l430 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5400 0 0 {name=CFG1 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 5370 0 0 {name=ltCFG1 lab=G1}
-C {lab_pin.sym} 0 5430 0 0 {name=lbCFG1 lab=VSS}
-T {fixed tank trim, sized with the extracted wiring on G1 and G2} 40 5440 0 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 5400 0 0 {name=CFG2 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 400 5370 0 0 {name=ltCFG2 lab=G2}
-C {lab_pin.sym} 400 5430 0 0 {name=lbCFG2 lab=VSS}
-T {fixed tank trim, sized with the extracted wiring on G1 and G2} 440 5440 0 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 5400 0 0 {name=CLIP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 5370 0 0 {name=ltCLIP lab=IP}
 C {lab_pin.sym} 800 5430 0 0 {name=lbCLIP lab=VSS}
