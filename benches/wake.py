@@ -15,7 +15,7 @@ from meas import raw, runs, stress, wake  # noqa: E402
 from meas.waves import MeasureError  # noqa: E402
 
 RTL = [ROOT / "rtl/moolo_seq.sv"]
-MINUTES = 45
+MINUTES = 85
 SHIFTER_VIN = 3.6
 SHIFTER_VDDL = 1.6
 

@@ -139,7 +139,10 @@ R3-5   the latches' low-frequency noise enters      pn measures the LO against a
                                                     latches' noise at the tails' common mode from .noise, and
                                                     prints ``l1m_latch_dbc``: -155 dBc/Hz at tt and -171 dBc/Hz
                                                     at ss_cold on the drawn core, far below the other terms
-R3-6   see the crossings notes                      the crossings run (``make crossings``), and wake prints
-                                                    VDDC's peak during LDO_START
+R3-6   in the LDO, M44 holds END low until the      the crossings run (``make crossings``): ``ldo_start`` at the
+       enable shifter's ENB has fallen, and M13     five corners and eight crossings peaks at 1.812 to 1.843 V
+       is gated by EN instead of END, so the        and starts in 99.9 to 202.6 ns (doc/crossings.rst); wake
+       NCAS kick starts only once the IBIAS pin     prints VDDC's peak during LDO_START (``vddc_start_peak_v``)
+       is connected                                 at every corner
 =====  ===========================================  ============================================================
 

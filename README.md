@@ -7,7 +7,7 @@ devices, CML-to-CMOS buffers, a peak detector and a small SystemVerilog sequence
 ```
  VIN ──> moolo_lvlshift ──> moolo_ldo ──VDDC──┬─> moolo_bias ──VB──> moolo_xfmr x2 (cross-coupled)
  IBIAS ─────────────────────┘                  ├─> moolo_core (pair, bank, varactors, two CML latches)
- REFCLK, PD ──> moolo_seq (EN_LDO, REF_FAST,   ├─> moolo_lobuf x2 ──> LO_IP/IN, LO_QP/QN
+ REFCLK, PD ──> moolo_seq (EN_LDO, REF_FAST,   ├─> moolo_lobuf (I and Q) ──> LO_IP/IN, LO_QP/QN
                 EN_CORE, VB_FAST, LO_READY) <──┴── moolo_detect (AMP_OK)
 ```
 
@@ -75,13 +75,21 @@ sign-off, the same 30 mismatch samples of quad at ss_cold give 6.86 deg and a 52
 ## Commands
 
 - `make typical` runs the whole macro at typical (`signoff sim signoff/moolo.toml top --corner tt`)
-  and prints its figures, about 3 CPU-minutes.
-- `make test` builds every netlist and the sequencer from source and passes the tests.
+  and prints its figures, about 10 CPU-minutes.
+- `make test` builds every netlist, the drawn core and the sequencer from source and passes the
+  tests.
+- `make layout` draws the core with Magic (`layout/moolo_core.tcl`) into `build/layout`, has
+  `signoff extract` extract it, and merges its parallel fingers and bank units into
+  `build/layout/moolo_core_sim.spice`, the netlist that the macro's benches simulate.
+- `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
+  (`crossings/moolo_crossings.toml`, outside CI); `doc/crossings.rst` has the results.
 - `make saves` renews `benches/common/top_saves.spice`, the nets that top saves for its stress
   check, after a block gains a net; a test fails while it is stale.
 
-`signoff` is a tool the project needs (`signoff run signoff/moolo.toml`). Only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
+`signoff` is a tool the project needs (`signoff run signoff/moolo.toml` for the macro,
+`signoff run signoff/moolo_core.toml` for the drawn core). Only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
 
-Needs: ngspice, xschem, Icarus Verilog, python3 with numpy, scipy and pytest, the SKY130 kit in
-`$PDK_ROOT`, and `signoff`. `.ci/run` installs the Python packages and runs both.
+Needs: ngspice, xschem, Magic, Icarus Verilog, python3 with numpy, scipy and pytest, the SKY130 kit
+in `$PDK_ROOT`, and `signoff` (which brings its own netgen and KLayout runs). `.ci/run` installs the
+Python packages and runs both.
