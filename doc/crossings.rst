@@ -50,23 +50,23 @@ detect       amplitude detector from a synthetic tank envelope, with a disable a
 The start bench carries its locked rows (oscillator_start, in_phase_share). The others are held to
 these rows of the crossings configuration:
 
-=========================  ==========================  ====================
-Row                        Figure                      Limit
-=========================  ==========================  ====================
-crossing_ldo_start_peak    ldo_start.vddc_start_peak_v at most 1.854 V
-crossing_ldo_start_time    ldo_start.ldo_start_ns      at most 244 ns
-crossing_ldo_start_stress  ldo_start.stress_pct        at most 100 %
-crossing_ldo_settled       ldo.vddc_settled_v          1.746 to 1.854 V
-crossing_ldo_in_slot       ldo.t_start_ns              at most 244 ns
-crossing_ldo_step_low      ldo.vddc_min_step_v         at least 1.71 V
-crossing_ldo_high          ldo.vddc_max_v              at most 1.89 V
-crossing_lobuf_phase       lobuf.phase_err_deg         at most 3 deg
-crossing_lobuf_duty_low    lobuf.duty_min_pct          at least 48 %
-crossing_lobuf_duty_high   lobuf.duty_max_pct          at most 52 %
-crossing_lobuf_swing       lobuf.swing_pct             at least 90 %
-crossing_detect_disabled   detect.amp_ok_en_low_v      at most 0.16 V
-crossing_detect_cold       detect.amp_ok_cold_v        at most 0.16 V
-=========================  ==========================  ====================
+=========================  ============================  ====================
+Row                        Figure                        Limit
+=========================  ============================  ====================
+crossing_ldo_start_peak    ldo_start.vddc_start_peak_v   at most 1.854 V
+crossing_ldo_start_time    ldo_start.ldo_start_ns        at most 244 ns
+crossing_ldo_start_stress  ldo_start.stress_pct          at most 100 %
+crossing_ldo_settled       ldo.vddc_settled_v            1.746 to 1.854 V
+crossing_ldo_in_slot       ldo.t_start_ns                at most 244 ns
+crossing_ldo_step_low      ldo.vddc_min_step_v           at least 1.71 V
+crossing_ldo_high          ldo.vddc_max_v                at most 1.89 V
+crossing_lobuf_phase       lobuf.phase_err_deg           at most 3 deg
+crossing_lobuf_duty_low    lobuf.duty_min_pct            at least 48 %
+crossing_lobuf_duty_high   lobuf.duty_max_pct            at most 52 %
+crossing_lobuf_swing       lobuf.swing_pct               at least 90 %
+crossing_detect_disabled   detect.amp_ok_en_low_v        at most 0.16 V
+crossing_detect_cold       detect.amp_ok_cold_v          at most 0.16 V
+=========================  ============================  ====================
 
 Results
 -------

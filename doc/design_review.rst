@@ -96,8 +96,8 @@ L9    VB from a replica of the whole stack          ``start``, ``tune``, ``quad`
                                                     the bias block's VB and fail on a silent tank or an unlocked
                                                     divider; ``tune`` covers codes 0 and 255 at every corner
 L10   band re-centred                               ``tune`` at every corner (tune_low, tune_high)
-L10,  varactor gate to well within its rating       ``tune`` prints the varactors' own stress at the extreme
-other                                               codes and VCTRL values with a full tank (project row
+L10   varactor gate to well within its rating       ``tune`` prints the varactors' own stress at the extreme
+                                                    codes and VCTRL values with a full tank (project row
                                                     varactor_rating)
 ====  ============================================  =============================================================
 
@@ -129,16 +129,18 @@ R3-3   quad, pn and push search their own code      the three benches print ``co
        gave                                         and push decks
 R3-4   VB's filter went from 4 to 12 pF, which      pn prints ``df_dvb_mhz_per_v`` and every term at every
        takes the VB term of the phase noise down    corner; wake_lo_at_ready and phase_noise at ss_cold. df/dVB
-       9.5 dB; a fast replica at four times the     itself is not reduced: on the drawn core it is -301 MHz/V at
-       stack replica's current charges it during    tt and -567 MHz/V at ss_cold. It comes from the pair's own
-       VB_FAST                                      bias (the tails' share is +70 to +110 MHz/V against it), so
-                                                    a lower df/dVB needs a smaller pair share of the tank, which
-                                                    the start-up margin at ss_hot does not leave
+       9.5 dB; a fast replica at four times the     itself is not reduced: on the drawn core it is -238 MHz/V at
+       stack replica's current charges it during    tt and -567 MHz/V at ss_cold (signoff run of ``.ci/run``).
+       VB_FAST                                      It comes from the pair's own bias (the tails' share is +70
+                                                    to +110 MHz/V against it in pn development runs at tt and
+                                                    ss_cold), so a lower df/dVB needs a smaller pair share of
+                                                    the tank, which the start-up margin at ss_hot does not leave
 R3-5   the latches' low-frequency noise enters      pn measures the LO against a common current into the
        the FM terms                                 latches' tails (``df_dvtail_mhz_per_v``), takes the
                                                     latches' noise at the tails' common mode from .noise, and
-                                                    prints ``l1m_latch_dbc``: -155 dBc/Hz at tt and -171 dBc/Hz
-                                                    at ss_cold on the drawn core, far below the other terms
+                                                    prints ``l1m_latch_dbc``: -171 to -142 dBc/Hz over the five
+                                                    corners (signoff run of ``.ci/run``), at least 27 dB under
+                                                    the total phase noise at every corner
 R3-6   in the LDO, M44 holds END low until the      the crossings run (``make crossings``): ``ldo_start`` at the
        enable shifter's ENB has fallen, and M13     five corners and eight crossings peaks at 1.812 to 1.843 V
        is gated by EN instead of END, so the        and starts in 99.9 to 202.6 ns (doc/crossings.rst); wake
