@@ -50,7 +50,7 @@ extracted core unless the row says otherwise.
 | duty_low_mismatch | at least 48 %, 30 samples at every corner | 47.56 % lowest (ff_cold) | no | quad, 150 samples |
 | duty_high_mismatch | at most 52 %, 30 samples at every corner | 51.98 % highest (ss_hot) | yes | quad, 150 samples |
 | pushing | at most 500 kHz | 11.9 to 47.7 kHz | yes | push, five corners |
-| wake_up | at most 1000 ns | 639 to 698 ns | yes | wake, five corners |
+| wake_up | at most 1000 ns | 639 to 698 ns | yes | wake, four corners |
 | power_down_current | at most 2 uA at 85 C | 0.22 to 0.90 nA | yes | pd, five corners at 85 C |
 | ldo_phase_margin | at least 45 deg, 0 and 7 mA | 51.6 to 83.6 deg | yes | ldo_ac, five corners |
 | ldo_gain_margin | at least 10 dB, 0 and 7 mA | 15.2 to 36.0 dB | yes | ldo_ac, five corners |
@@ -71,12 +71,12 @@ Rows of the project's own configurations:
 | in_phase_share | at most 1 % | 0.137 to 0.170 % | yes | start, five corners |
 | buffer_quadrature | at most 3 deg | at most 0.040 deg | yes | lobuf, five corners |
 | sequencer_random_start | no unsafe start of 64 | 0 | yes | seq_reset (Icarus) |
-| wake_ldo_in_slot | at most 244 ns | 111 to 197 ns | yes | wake, five corners |
-| wake_vddc_low | at least 1.71 V | 1.621 to 1.723 V | no | wake, five corners |
-| wake_vddc_high | at most 1.89 V | 1.809 to 1.826 V | yes | wake, five corners |
-| wake_lo_at_ready | at most 1 MHz | 0.11 to 0.81 MHz | yes | wake, five corners |
-| amp_ok_share | at least 70 % | 86.3 to 92.2 % | yes | wake, five corners |
-| wake_stress | at most 100 % | 97.8 to 99.5 % | yes | wake, five corners |
+| wake_ldo_in_slot | at most 244 ns | 111 to 197 ns | yes | wake, four corners |
+| wake_vddc_low | at least 1.71 V | 1.621 to 1.723 V | no | wake, four corners |
+| wake_vddc_high | at most 1.89 V | 1.809 to 1.826 V | yes | wake, four corners |
+| wake_lo_at_ready | at most 1 MHz | 0.11 to 0.81 MHz | yes | wake, four corners |
+| amp_ok_share | at least 70 % | 86.3 to 92.2 % | yes | wake, four corners |
+| wake_stress | at most 100 % | 97.8 to 99.5 % | yes | wake, four corners |
 | varactor_rating | at most 100 % | 90.3 to 91.9 % | yes | tune, five corners |
 | ldo_core_phase_margin | at least 45 deg | 77.7 to 113.8 deg | yes | ldo_ac, five corners |
 | ldo_core_gain_margin | at least 10 dB | 18.2 to 22.2 dB | yes | ldo_ac, five corners |
