@@ -81,7 +81,15 @@ Cwire_qn lo_qn 0 15f
 * A first Newton step from zero once threw the varactor nodes far enough for the kit model's
 * log(cosh()) to overflow, and gmin stepping did the same. We start the varactor and tank nodes
 * near their power-down values and go from there by source stepping instead.
-.nodeset v(xdut.g1)=0 v(xdut.g2)=0 v(xdut.vb)=0
+.nodeset v(xdut.g1)=0 v(xdut.g2)=0 v(xdut.vb)=0 v(xdut.vddc)=0 v(xdut.nbias)=0
+.nodeset v(xdut.xldo.pgate)={vdd} v(xdut.xldo.nz)={vdd} v(xdut.xldo.pg)={vdd}
+.nodeset v(xdut.xldo.pc)={vdd} v(xdut.xldo.pk)={vdd} v(xdut.xldo.py)={vdd}
+.nodeset v(xdut.xldo.pz)={vdd} v(xdut.xldo.pb)={vdd} v(xdut.xldo.pt)={vdd}
+.nodeset v(xdut.xldo.bc)={vdd} v(xdut.xldo.bm)={vdd - 0.5} v(xdut.xldo.nm)={vdd - 0.5}
+.nodeset v(xdut.xldo.ncas)=0 v(xdut.xldo.ncd)=0 v(xdut.xldo.nx)=0 v(xdut.xldo.ny)=0 v(xdut.xldo.end)=0
+.nodeset v(xdut.xldo.vrefr)=0 v(xdut.xldo.vbuf)=0 v(xdut.xldo.vref)=0 v(xdut.xldo.fb)=0
+.nodeset v(xdut.xldo.bt)=0 v(xdut.xldo.d1)=0 v(xdut.xldo.d2)=0 v(xdut.xldo.bg)=0 v(xdut.xldo.bgd)=0
+.nodeset v(xdut.xldo.ntail)=0 v(xdut.xldo.nt)=0
 .nodeset v(xdut.xcore.nva1)=0 v(xdut.xcore.nva2)=0 v(xdut.xcore.nva3)=0
 .nodeset v(xdut.xcore.nvb1)=0 v(xdut.xcore.nvb2)=0 v(xdut.xcore.nvb3)=0
 .option gminsteps=0

@@ -62,6 +62,14 @@ Wake operating point at ss_cold after the LDO change
   operating point (b.xdut.xcore.xcvb3.bcg). The wake and shifter decks now seed the LDO's
   power-down nodes as well, and the ss_cold and tt wakes converge without source stepping.
 
+Top operating point at ss_cold on the drawn core
+  In the signoff run of ``.ci/run`` on commit a3e1c37, top's first operating point at ss_cold fell
+  back to source stepping, found a singular matrix at the varactor node xdut.xcore.xcva3.p2 and
+  stopped on the kit model's cosh overflow, so function_ready, function_swing and device_stress had
+  no value there. The top deck now seeds the LDO's power-down nodes as the wake deck does; the same
+  corner's operating point then converges directly (``signoff sim`` top at ss_cold, the start of the
+  run read).
+
 Push operating point without the buffer's seeds
   push seeded the old buffers' inner nodes by name. With the new buffer cell those names were gone,
   and at ff_cold Newton failed, source stepping took over and the varactor model's cosh overflowed

@@ -33,15 +33,15 @@ extracted core unless the row says otherwise.
 | Row | Limit | Value | Met | Run |
 |---|---|---|---|---|
 | function_tt | 1543.9 to 1606.9 MHz at tt | 1554.4 MHz | yes | top, tt |
-| function_ready | at most 1000 ns | 566 to 627 ns | yes | top, five corners |
-| function_swing | at least 90 % | 105.1 to 106.2 % | yes | top, five corners |
+| function_ready | at most 1000 ns | 566 to 627 ns | yes | top, four corners (see below) |
+| function_swing | at least 90 % | 105.1 to 106.2 % | yes | top, four corners (see below) |
 | active_current | at most 7 mA at tt | 6.97 mA | yes | top, tt |
-| device_stress | at most 100 % | 96.5 to 97.2 % | yes | top, five corners |
+| device_stress | at most 100 % | 96.5 to 97.2 % | yes | top, four corners (see below) |
 | tune_low | at most 1.50 GHz | 1.249 to 1.478 GHz | yes | tune, five corners |
 | tune_high | at least 1.65 GHz | 1.861 to 2.055 GHz | yes | tune, five corners |
 | tune_overlap | at least 0 MHz | 19.7 to 47.6 MHz | yes | tune, five corners |
 | device_stress_core | at most 100 % | 96.5 to 99.8 % | yes | tune, five corners |
-| core_tuning_top | at least 1650 MHz, core alone | 1876.8 to 2070.6 MHz | yes | core_tune, three corners, `signoff sim signoff/moolo_core.toml` of this design |
+| core_tuning_top | at least 1650 MHz, core alone | 1876.8 to 2070.6 MHz | listed | core_tune, three corners, `signoff sim signoff/moolo_core.toml` of this design |
 | phase_noise | at most -108 dBc/Hz | -115.6 to -109.7 dBc/Hz | yes | pn, five corners |
 | phase_noise_stretch | at most -114 dBc/Hz (stretch) | met at ff_cold and ff_hot | no | pn, five corners |
 | quad_phase | at most 3 deg | 0.050 to 0.077 deg | yes | quad, five corners |
@@ -58,6 +58,13 @@ extracted core unless the row says otherwise.
 | sequencer_reset | no unknown output | 0 | yes | seq_reset (Icarus) |
 | model_match, ripple_spur_stretch, sequencer_bench | | not built | no | |
 | flow_violations and the four slack rows | | not built | no | |
+
+In that run top's operating point at ss_cold fell back to source stepping and stopped on the
+varactor model's cosh overflow, so top's rows have four corners there. The top deck now seeds the
+LDO's power-down nodes as wake does, and at ss_cold its operating point then converges directly
+(`signoff sim` top at ss_cold, the start of the run inspected). core_tuning_top is met on the
+extracted core but listed, because its bench also needs the bias block and the transformers, which
+are not drawn.
 
 quad, pn and push search their own bank code for the LO nearest 1575.42 MHz and measure there: quad
 ran at 1576.5 to 1581.6 MHz, pn at 1570.9 to 1577.7 MHz and push at 1570.1 to 1577.2 MHz. The
