@@ -13,8 +13,9 @@ devices, CML-to-CMOS buffers, a peak detector and a small SystemVerilog sequence
 
 ## Status and results
 
-Nothing is signed off: `signoff run` ends SIGNOFF OPEN, and every row that fails stands in
-`signoff/pending` with its reason. The core (pair, CML latches, MIM bank, varactors and their
+Nothing is signed off. The last `.ci/run` (commit a3e1c37) ended SIGNOFF FAIL on two items that
+were then mended or listed (top's operating point at ss_cold, and core_tuning_top, whose bench
+needs undrawn cells); every other failing row stands in `signoff/pending` with its reason. The core (pair, CML latches, MIM bank, varactors and their
 ladder) is drawn by `layout/moolo_core.tcl`; it matches its schematic in LVS and the kit's KLayout
 deck finds nothing in it, while Magic's rules mark the kit varactors' gates (a tool row in
 `signoff/pending`). Every bench of `signoff/moolo.toml` simulates the extracted core (capacitance
