@@ -76,6 +76,17 @@ proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} { contact $level $x $y }
 }
 
+# alternate gate pads above and below ymid, each row strapped out to x = link; the rows' centres
+proc join_gate_rows {gates ymid link} {
+    set tops {}; set bottoms {}
+    foreach g $gates { if {[lindex [centre $g] 1] > $ymid} { lappend tops $g } else { lappend bottoms $g } }
+    foreach row [list $tops $bottoms] {
+        set y [lindex [centre [lindex $row 0]] 1]
+        rect metal1 [expr {[lindex [lindex $row 0] 0] - 0.03}] [expr {$y - 0.115}] [expr {$link + 0.115}] [expr {$y + 0.115}]
+    }
+    return [list [lindex [centre [lindex $tops 0]] 1] [lindex [centre [lindex $bottoms 0]] 1]]
+}
+
 # kit devices: the generated cell's lower left corner goes to (x, y)
 proc device {name generator x y parameters} {
     global devices
@@ -250,15 +261,8 @@ proc slice {bit top} {
             # alternate gate pads: join the top and bottom rows, link them right of the ring
             set gates [dict get $d gates]
             set ymid [expr {([dict get $d y1] + [dict get $d y2]) / 2.0}]
-            set tops {}; set bottoms {}
-            foreach g $gates { if {[lindex [centre $g] 1] > $ymid} { lappend tops $g } else { lappend bottoms $g } }
             set link [expr {$x2 + 0.5}]
-            foreach row [list $tops $bottoms] {
-                set yb [lindex [centre [lindex $row 0]] 1]
-                rect metal1 [expr {[lindex [lindex $row 0] 0] - 0.03}] [expr {$yb - 0.115}] [expr {$link + 0.115}] [expr {$yb + 0.115}]
-            }
-            set ytop [lindex [centre [lindex $tops 0]] 1]
-            set ybot [lindex [centre [lindex $bottoms 0]] 1]
+            lassign [join_gate_rows $gates $ymid $link] ytop ybot
             vwire metal1 $link [expr {$ybot - 0.115}] [dict get $up SW] 0.23
             contact 1 $link [dict get $up SW]
             dict lappend spans SW_up $link
@@ -609,15 +613,8 @@ foreach name {XMD1 XM1A XM2A XM2B XM1B XMD2} drain {VSS D1 D2 D2 D1 VSS} gate {V
 
     # alternate gate pads: top and bottom rows joined right of the ring
     set ymid [expr {($yb + $yt) / 2.0}]
-    set tops {}; set bottoms {}
-    foreach g [dict get $d gates] { if {[lindex [centre $g] 1] > $ymid} { lappend tops $g } else { lappend bottoms $g } }
     set link [expr {$x2 + 0.5}]
-    foreach row [list $tops $bottoms] {
-        set gy [lindex [centre [lindex $row 0]] 1]
-        rect metal1 [expr {[lindex [lindex $row 0] 0] - 0.03}] [expr {$gy - 0.115}] [expr {$link + 0.115}] [expr {$gy + 0.115}]
-    }
-    set gtop [lindex [centre [lindex $tops 0]] 1]
-    set gbot [lindex [centre [lindex $bottoms 0]] 1]
+    lassign [join_gate_rows [dict get $d gates] $ymid $link] gtop gbot
     vwire metal1 $link [expr {$gbot - 0.115}] [expr {$pair_top + 0.6}] 0.23
     contact 1 $link [expr {$pair_top + 0.6}]
     vwire metal2 $link [expr {$pair_top + 0.6}] $pair_stub_top 0.4
