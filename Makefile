@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/moolo_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/moolo_seq.sv
 
-.PHONY: all netlists rtl layout saves test signoff typical crossings clean
+.PHONY: all netlists rtl layout saves test signoff typical crossings flow clean
 
 all: netlists rtl layout
 
@@ -58,6 +58,10 @@ signoff: all
 # each block's shortest bench at the crossings outside CI, two runs at a time
 crossings: all
 	python3 crossings/run.py
+
+# the sequencer through ORFS outside sign-off, into build/flow
+flow:
+	python3 flow/run.py
 
 clean:
 	rm -rf build
