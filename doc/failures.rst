@@ -8,6 +8,19 @@ core was its schematic or its extraction; from "LO moving after LO_READY" down t
 binning" on come from the first landing, whose development decks ran under the kit's classic
 ``.lib``; their figures are kept as history and are superseded by the entries above.
 
+VB's fast replica in another model bin
+  In the sign-off run of commit 9421f77, top at ss_hot stopped with VB at LO_READY 1.08 % below
+  its settled value, so that corner had no figure for function_ready, function_swing and
+  device_stress. Cause: the fast replica that charges the VB filter while VB_FAST is high used
+  devices four times as wide as the stack replica's (16, 8 and 16 um). Those widths fall in
+  other bins of the kit's model, so the fast replica's output sat 1.5 to 1.8 % below the slow
+  one's at ss_hot (an operating point of the bias block alone at ss_hot, `signoff sim`), and
+  VB moved on after VB_FAST fell. Nf = 4 on the wide devices did not help. Fix: each fast
+  replica device is four instances of the stack replica's own size; the two replicas then give
+  the same VB (0.7654 V in the same operating point), and top at ss_hot gives VB at LO_READY
+  0.33 % from settled, 626.6 ns to LO_READY, 106.0 % swing and 96.5 % stress (`signoff sim`
+  of top at ss_hot on the extracted core, commit fd70698 with this change).
+
 Quadrature and duty over mismatch (review finding R3-1)
   With the old buffer the 30 seeds at ss_cold gave 6.86 deg and a duty of 52.38 % (quad, schematic).
   The buffer's block bench with the same seeds split the error by stage: the pair 0.36 deg, the

@@ -182,8 +182,8 @@ C {lab_pin.sym} 1180 1850 0 0 {name=l107 lab=ENB}
 C {lab_pin.sym} 1220 1880 0 0 {name=l108 lab=VSS}
 C {lab_pin.sym} 1220 1850 0 0 {name=l109 lab=VSS}
 T {fully-on 5 V nfets are 2 um long, since shorter ones give negative thermal noise in the kit model} 40 -300 0 0 0.18 0.18 {}
-T {fast replica: four times the stack replica, on only with VB_FAST, so the filter charges in time} 0 1200 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1350 0 0 {name=MRONF W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fast replica: four units of each replica device, on only with VB_FAST, so the filter charges in time. A device four times as wide falls in another model bin and sat 1.5 % low at ss_hot} 0 1200 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1350 0 0 {name=MRONF W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1320 0 0 {name=lfr1 lab=VDDC}
 C {lab_pin.sym} -20 1350 0 0 {name=lfr2 lab=FASTB}
 C {lab_pin.sym} 20 1380 0 0 {name=lfr3 lab=RTOPF}
@@ -214,12 +214,12 @@ C {lab_pin.sym} 700 1320 0 0 {name=lfr20 lab=RF5}
 C {lab_pin.sym} 700 1380 0 0 {name=lfr21 lab=LRF}
 C {lab_pin.sym} 680 1350 0 0 {name=lfr22 lab=VSS}
 T {four R_L units in parallel at each step} 240 1390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1550 0 0 {name=MLRF W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1550 0 0 {name=MLRF W=2 L=0.15 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1520 0 0 {name=lfr23 lab=LRF}
 C {lab_pin.sym} -20 1550 0 0 {name=lfr24 lab=LRF}
 C {lab_pin.sym} 20 1580 0 0 {name=lfr25 lab=VBRF}
 C {lab_pin.sym} 20 1550 0 0 {name=lfr26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1550 0 0 {name=MPRF W=16 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1550 0 0 {name=MPRF W=4 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1520 0 0 {name=lfr27 lab=VBRF}
 C {lab_pin.sym} 180 1550 0 0 {name=lfr28 lab=VBRF}
 C {lab_pin.sym} 220 1580 0 0 {name=lfr29 lab=VSS}
