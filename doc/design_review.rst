@@ -36,8 +36,11 @@ DR9   per-bench CPU budget                          every sign-off bench prints 
 DR10  synchronisers, safe decode, LO_READY rule     ``seq_reset`` (Icarus): outputs known under PD from unknown
                                                     flops with REFCLK stopped, and 64 random flop states with PD
                                                     low, none unsafe (rows sequencer_reset and the project row
-                                                    sequencer_random_start); the self-checking bench on the model
-                                                    is not built yet
+                                                    sequencer_random_start); sign-off bench ``seq_bench`` (Icarus):
+                                                    the sequencer around the LO model from unknown flops under
+                                                    PD, PD pulses at every state and count and at random REFCLK
+                                                    phases, AMP_OK never coming and lost in READY, REFCLK stopped
+                                                    under PD (row sequencer_bench, and the logic fault)
 DR11  shifter drive margin                          ``wake`` runs both shifters at VIN 3.6 V and VDDL 1.60 V at
                                                     every corner and prints their delay; ``benches/ldo.sp``
 DR12  every device that can reach VIN is a 5 V      device stress of ``top`` and ``wake`` from power-down on
