@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/moolo_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/moolo_seq.sv
 
-.PHONY: all netlists rtl layout saves test signoff typical crossings flow clean
+.PHONY: all netlists rtl layout saves test signoff typical crossings flow plots clean
 
 all: netlists rtl layout
 
@@ -62,6 +62,17 @@ crossings: all
 # the sequencer through ORFS outside sign-off, into build/flow
 flow:
 	python3 flow/run.py
+
+# the datasheet's plots, each from its own signoff sim run in build/plots
+plots: all
+	signoff sim signoff/moolo.toml tune --corner ss_hot -j 1 --out build/plots/tune_ss_hot
+	signoff sim signoff/moolo.toml tune --corner ff_cold -j 1 --out build/plots/tune_ff_cold
+	signoff sim signoff/moolo.toml pn --corner tt -j 1 --out build/plots/pn_tt
+	signoff sim signoff/moolo.toml top --corner tt -j 1 --out build/plots/top_tt
+	python3 doc/plots/tuning.py build/plots/tune_ss_hot build/plots/tune_ff_cold
+	python3 doc/plots/phase_noise.py build/plots/pn_tt
+	python3 doc/plots/wakeup.py build/plots/top_tt
+	$(PYTHON_EXE) layout/plot_layout.py
 
 clean:
 	rm -rf build

@@ -60,55 +60,53 @@ The whole macro then draws well under a nanoampere from VIN and IBIAS together.
 Figures
 -------
 
-Runs: the ``signoff run`` of ``.ci/run`` on a clean clone of commit a3e1c37, which ran each bench at
-each corner and quad's 30 fixed-seed mismatch samples at every corner. "extracted" means the drawn
-core's extraction (capacitance only) with every other block as its schematic. Phase noise is an
-estimate from .noise at the operating point and the LTI expression, as ngspice has no periodic
-noise analysis.
-
-==========================================  ====================  ===================  ==========
-Figure                                      Value                 Limit                Source
-==========================================  ====================  ===================  ==========
-LO at code 128, VCTRL 0.9 V, tt (top)       1554.4 MHz            1543.9 to 1606.9     extracted
-PD release to LO_READY (top)                566 to 627 ns         at most 1000 ns      extracted
-least LO swing over VDDC (top)              105.1 to 106.2 %      at least 90 %        extracted
-VIN current at tt, LO running (top)         6.97 mA               at most 7 mA         extracted
-device stress, power-down to LO (top)       96.5 to 97.2 %        at most 100 %        extracted
-lowest LO, code 255 (tune)                  1.249 to 1.478 GHz    at most 1.50 GHz     extracted
-highest LO, code 0 (tune)                   1.861 to 2.055 GHz    at least 1.65 GHz    extracted
-codes 127 and 128 overlap (tune)            19.7 to 47.6 MHz      at least 0           extracted
-device stress in the core (tune)            96.5 to 99.8 %        at most 100 %        extracted
-varactor gate to well (tune)                90.3 to 91.9 %        at most 100 %        extracted
-highest LO of the core alone (core_tune)    1877 to 2071 MHz      at least 1650 MHz    extracted
-phase noise at 1 MHz (pn)                   -115.6 to -109.7      at most -108 dBc/Hz  extracted
-                                            dBc/Hz                (stretch -114)
-df/dVB at the LO (pn)                       -567 to -15 MHz/V                          extracted
-enable to 90 % amplitude (start)            20.4 to 51.2 ns       at most 150 ns       extracted
-in-phase share of the tank (start)          0.137 to 0.170 %      at most 1 %          extracted
-quadrature error (quad)                     0.050 to 0.077 deg    at most 3 deg        extracted
-duty (quad)                                 48.19 to 51.32 %      48 to 52 %           extracted
-quadrature error, 150 samples (quad)        3.96 deg worst        at most 3 deg        extracted
-duty, 150 samples (quad)                    47.56 to 51.98 %      48 to 52 %           extracted
-pushing, VIN 3.0 to 3.6 V (push)            11.9 to 47.7 kHz      at most 500 kHz      extracted
-PD release to LO_READY, worst phase (wake)  639 to 698 ns         at most 1000 ns      extracted
-VDDC lowest after EN_CORE (wake)            1.621 to 1.723 V      project: 1.71 V      extracted
-LO after LO_READY against steady (wake)     0.11 to 0.81 MHz      project: 1 MHz       extracted
-amplitude when AMP_OK rises (wake)          86.3 to 92.2 %        project: 70 %        extracted
-device stress through a PD pulse (wake)     97.8 to 99.5 %        at most 100 %        extracted
-power-down current, VIN and IBIAS (pd)      0.22 to 0.90 nA       at most 2 uA         extracted
-LDO phase margin, 0 and 7 mA (ldo_ac)       51.6 to 83.6 deg      at least 45 deg      schematic
-LDO gain margin, 0 and 7 mA (ldo_ac)        15.2 to 36.0 dB       at least 10 dB       schematic
-LDO phase margin, core as load (ldo_ac)     77.7 to 113.8 deg     project: 45 deg      extracted
-==========================================  ====================  ===================  ==========
+The table in ``doc/figures.rst`` gives every row of the specification and of our
+own configuration at each of the five corners, with its limit, its source and whether it is met.
+doc/figures.py writes it, and the README's table, from the ``values.csv`` of one ``signoff run``,
+which the table names. "extracted" means the drawn core's extraction (capacitance only) with every
+other block as its schematic, "model and extracted" the real-number model against the same
+transistors, "RTL" the sequencer in Icarus and "routed layout" the sequencer after the ORFS flow.
+Phase noise is an estimate from .noise at the operating point and the LTI expression, as ngspice
+has no periodic noise analysis.
 
 quad, pn and push each search the bank code whose LO is nearest 1575.42 MHz at their corner and
-measure there (quad 1576.5 to 1581.6 MHz, pn 1570.9 to 1577.7 MHz, push 1570.1 to 1577.2 MHz). The
-wake figure is the sequencer's PD latency at the worst REFCLK phase (3 cycles, Icarus), LDO_START
-(4 cycles, or the LDO's own start if longer), EN_CORE to AMP_OK on transistors and the AMP_OK
-latency at the worst phase (3 cycles), the worse of a cold start and a restart after a 30 ns PD
-pulse. The quadrature error over mismatch, the duty over mismatch at ff_cold and VDDC's dip after
-EN_CORE miss their limits and stand in ``signoff/pending``. The model, the sequencer's
-self-checking bench and its flow are not built yet.
+measure there, and print the LO that they measured at. The wake figure is the sequencer's PD
+latency at the worst REFCLK phase (3 cycles, Icarus), LDO_START (4 cycles, or the LDO's own start if
+longer), EN_CORE to AMP_OK on transistors and the AMP_OK latency at the worst phase (3 cycles), the
+worse of a cold start and a restart after a 30 ns PD pulse. Rows that miss their limits stand in
+``signoff/pending`` with their best figures and reasons.
+
+Plots
+-----
+
+Each plot is made by a script in doc/plots from the folder of a ``signoff sim`` run, one bench at
+one corner, of the design as at commit efd94fd (``make plots`` makes the runs and the plots again).
+The figures quoted under each plot are from the same runs.
+
+.. image:: tuning.png
+
+The tuning curves at ss_hot and ff_cold on the extracted core (tune). At ss_hot the band runs from
+1253.5 MHz (code 255, VCTRL 0) to 1861.4 MHz (code 0, VCTRL 1.8 V), and at ff_cold from 1475.6 to
+2054.8 MHz. Codes 127 and 128 overlap by 19.7 and 47.6 MHz. Code 128 alone covers 1426.4 to
+1464.7 MHz at ss_hot and 1640.9 to 1710.5 MHz at ff_cold, so the code has to move to reach
+1575.42 MHz at those corners.
+
+.. image:: phase_noise.png
+
+The phase-noise terms at 1 MHz offset at tt (pn, code 123, LO 1577.7 MHz, extracted core). The tank's
+own noise through the LTI expression (-115.1 dBc/Hz) dominates; the pair's gate noise (-120.0) and the
+varactor ladder's tap (-123.8) follow, and the sum is -113.3 dBc/Hz.
+
+.. image:: wakeup.png
+
+The whole macro waking at tt (top, extracted core, sequencer RTL in Icarus). EN_LDO rises 138.0 ns
+after PD release, EN_CORE at 382.3 ns, AMP_OK at 419.9 ns with the tank at 0.413 V of its final
+0.465 V, and LO_READY at 565.5 ns with VDDC at 1.8005 V and VB at 0.7688 V. VDDC dips to 1.673 V as
+the tank starts, the dip that the project row wake_vddc_low lists.
+
+.. image:: moolo_core_layout.png
+
+The drawn core, 42,272 um2 (layout/plot_layout.py from the GDS of ``make layout``).
 
 Start-up and current
 --------------------
@@ -123,3 +121,45 @@ margin in VB is small: lowering VB by 20 to 30 mV with a narrower replica device
 silent after 220 ns at tt (start bench). The stack
 cannot be brought to the plan's 3.6 mA, because the oscillation draws 4.4 to 5.2 mA at tt whatever
 VB is once it runs, and does not run below that.
+
+Sequencer
+---------
+
+moolo_seq runs on REFCLK from VDDL. PD is an asynchronous clear of every flop, and its release and
+AMP_OK each pass a two-flop synchroniser. The enables are registered and decoded from the next
+state, so they never glitch.
+
+============  ===================================  ======================================
+State         Enables                              Leaves
+============  ===================================  ======================================
+OFF           none                                 two cycles after PD falls
+LDO_START     EN_LDO, REF_FAST for 3 cycles        after 4 cycles
+CORE_START    EN_LDO, EN_CORE, VB_FAST             when the synchronised AMP_OK is high
+READY         EN_LDO, EN_CORE, VB_FAST for 7       on PD only
+              cycles, LO_READY with AMP_OK
+============  ===================================  ======================================
+
+Any other state code goes to OFF on the next edge. LO_READY is the READY state and the synchronised
+AMP_OK together, so a lost flag drops LO_READY within two REFCLK edges while the core stays on.
+
+Three checks cover the logic, all in Icarus:
+
+- ``seq_reset`` holds PD high from unknown flops with REFCLK stopped and requires every output known,
+  then starts from 64 random flop states with PD low and counts unsafe starts (rows
+  sequencer_reset and sequencer_random_start).
+- ``seq_bench`` runs the sequencer around the LO model at its typical parameters: a cold wake, PD
+  pulses at every state and count and at random REFCLK phases (fixed seed), AMP_OK that never comes
+  and AMP_OK lost while READY, and REFCLK stopped under PD. It checks the enables' order and counts
+  against a reference sequence at every edge, that LO_READY rises only after AMP_OK with the model's
+  LO within 2 % of 1575.42 MHz and within the wake-up limit, and that PD drops every enable at once.
+  It prints its failed checks as ``failures`` (row sequencer_bench).
+- ``flow`` runs the kit's stock ORFS flow on sky130hd at 16.368 MHz with a 5 % derate, repaired and
+  timed at a slow corner (ss, -40 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V). The cold libraries
+  are the slower and the faster of each pair in the kit. It prints the routing, antenna and DRC
+  violations and the worst setup and hold slack at each corner. The flow's own LVS step is not used,
+  because it fails as installed, so the hardened sequencer has no LVS.
+
+In a ``signoff sim`` run of ``flow`` (design as at commit fd70698) the routed sequencer had no
+violation, setup slack 3.70 ns slow and 4.55 ns fast, and hold slack 0.64 ns slow and 0.15 ns fast,
+in 64 CPU-seconds. Synthesis merges the EN_LDO and EN_CORE registers with the state bits that hold the
+same values, so the netlist has 12 flip-flops.
