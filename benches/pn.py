@@ -167,7 +167,8 @@ def measure(folder):
     current_noise, slope, tap_noise, pair_noise, latch_noise = tank(folder, nominal["f_tank"], code, pair, latches)
 
     # The LTI term is the tank's at its own carrier; the divider takes 6 dB off at the LO.
-    # The FM terms use sensitivities at the LO, so they are at the LO already. The ladder's
+    # The FM terms use sensitivities at the LO, so they are at the LO already. df/dVDDC is taken
+    # with VB held, because VB's filter keeps VB still at the offset while VDDC moves. The ladder's
     # taps each bias one varactor pair, whose shares of Kvco add up to the whole, so Kvco
     # with the noisiest tap bounds their sum. The pair's own noise at the offset moves its
     # current as VB would, so it goes through df/dVB too. The latches' noise moves the stack

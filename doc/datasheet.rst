@@ -80,8 +80,9 @@ Plots
 -----
 
 Each plot is made by a script in doc/plots from the folder of a ``signoff sim`` run, one bench at
-one corner, of the design as at commit efd94fd (``make plots`` makes the runs and the plots again).
-The figures quoted under each plot are from the same runs.
+one corner, of the design as at commit efd94fd (``make plots`` makes the runs and the plots again);
+the phase-noise plot is from the pn bench as changed after it. The figures quoted under each plot
+are from the same runs.
 
 .. image:: tuning.png
 
@@ -93,9 +94,14 @@ The tuning curves at ss_hot and ff_cold on the extracted core (tune). At ss_hot 
 
 .. image:: phase_noise.png
 
-The phase-noise terms at 1 MHz offset at tt (pn, code 123, LO 1577.7 MHz, extracted core). The tank's
-own noise through the LTI expression (-115.1 dBc/Hz) dominates; the pair's gate noise (-120.0) and the
-varactor ladder's tap (-123.8) follow, and the sum is -113.3 dBc/Hz.
+The phase-noise terms at 1 MHz offset at tt (pn, code 123, LO 1577.7 MHz, extracted core, a
+``signoff sim`` run after the VDDC sensitivity was taken with VB held). The tank's own noise
+through the LTI expression (-115.1 dBc/Hz) and VDDC's noise through df/dVDDC (-115.9) lead, the
+pair's gate noise (-120.0) and the varactor ladder's tap (-123.8) follow, and the sum is
+-111.4 dBc/Hz. The same runs give -108.5 dBc/Hz at ss_hot, -108.8 at ss_cold, -115.5 at ff_cold
+and -114.8 at ff_hot, so the limit of -108 dBc/Hz is met with 0.5 dB to spare at ss_hot. About 80 %
+of VDDC's noise at 1 MHz comes from the LDO's input pair (M35, M36) and from the IBIAS mirror that
+feeds its tail (M3, M9), from the noise contributions of the same run.
 
 .. image:: wakeup.png
 

@@ -8,6 +8,18 @@ core was its schematic or its extraction; from "LO moving after LO_READY" down t
 binning" on come from the first landing, whose development decks ran under the kit's classic
 ``.lib``; their figures are kept as history and are superseded by the entries above.
 
+Phase noise read low: VDDC's sensitivity with VB moving
+  The model bench's VDDC steps with VB held gave df/dVDDC of 97 MHz/V at tt, where pn had
+  11.2 MHz/V. Cause: pn stepped the bench rail and let the bias block's operating point move VB
+  with it, and the two pushes nearly cancel. At 1 MHz VB's filter (corner near 19 kHz) holds VB,
+  so the VDDC noise term was up to 19 dB low. Fix: pn's VDDC cases put VB back at its nominal
+  value from an operating point at each rail step. With that, ``signoff sim`` of pn gives
+  df/dVDDC of 55.2 MHz/V at tt (the model bench's fit is taken at another code) and the phase
+  noise -111.4 dBc/Hz at tt, -108.5 at ss_hot, -108.8 at ss_cold, -115.5 at ff_cold and -114.8 at
+  ff_hot, against -113.3 and -109.7 before at tt and ss_hot. The row is still met, with 0.5 dB to
+  spare at ss_hot. VDDC's noise (41 nV/rtHz at tt) comes mostly from the LDO's input pair and the
+  IBIAS mirror that feeds its tail; no change to the LDO has been tried yet.
+
 VB's fast replica in another model bin
   In the sign-off run of commit 9421f77, top at ss_hot stopped with VB at LO_READY 1.08 % below
   its settled value, so that corner had no figure for function_ready, function_swing and
