@@ -128,6 +128,42 @@ silent after 220 ns at tt (start bench). The stack
 cannot be brought to the plan's 3.6 mA, because the oscillation draws 4.4 to 5.2 mA at tt whatever
 VB is once it runs, and does not run below that.
 
+Real-number model
+-----------------
+
+``rtl/moolo_lo_model.sv`` gives the LO as half the tank's frequency, with the transformer's primary
+against a fixed capacitance, the bank's units times the code (a bit that is off leaves its units in
+series with their plates' parasitic) and the varactor's tanh curve in VCTRL. VDDC follows VIN
+through the LDO's line regulation and a first-order path fitted to its rejection at 1 MHz, and
+pushes the LO through df/dVDDC with VB held by its filter. The tank amplitude grows on a logistic
+curve after EN_CORE, AMP_OK rises after the simulated EN_CORE-to-AMP_OK time, the LDO starts in its
+simulated time, and every output is zero in power-down. Its defaults are the tt fit.
+
+The bench ``model`` fits the parameters at each corner from ngspice runs of the blocks, with the
+divider loaded by both LO buffers and their mixer gates: the kicked tank at codes 0, 64, 192 and 255
+at VCTRL 0.9 V, a VCTRL sweep at code 64, VDDC steps, the LDO over VIN 3.0, 3.3 and 3.6 V with its
+rejection and start, and EN_CORE starts at codes 64 and 192. It then runs the model in Icarus with
+those parameters. The transistors at code 128 and VCTRL 0.9 V, on the LDO from VIN, are simulated in
+the same bench only as the reference for model_match. Figures of ``signoff sim`` runs of the model
+bench, with the circuits of this landing:
+
+=================================  =======  =======  =======  =======  =======
+Figure                             tt       ss_hot   ss_cold  ff_hot   ff_cold
+=================================  =======  =======  =======  =======  =======
+model LO at code 128 (MHz)         1550.8   1444.2   1460.7   1653.1   1660.9
+transistor LO at code 128 (MHz)    1550.7   1441.2   1460.2   1651.9   1661.6
+model error (%)                    0.010    0.212    0.040    0.076    0.039
+spur from 20 mV at 1 MHz (dBc)     -26.9    -24.9    -28.0    -32.6    -36.0
+df/dVDDC, VB held (MHz/V)          107.7    97.6     100.8    56.8     53.2
+LDO rejection at 1 MHz (dB)        -27.7    -24.7    -28.0    -27.8    -30.7
+LDO start (ns)                     154.5    202.5    200.0    107.5    110.0
+EN_CORE to AMP_OK (ns)             35.1     59.1     57.6     25.1     24.1
+CPU time (s)                       108      100      104      110      121
+=================================  =======  =======  =======  =======  =======
+
+The ripple spur misses the stretch goal of -45 dBc at every corner, because the LDO rejects only
+25 to 31 dB at 1 MHz and the rail alone pushes the LO by 53 to 108 MHz/V.
+
 Sequencer
 ---------
 
