@@ -138,6 +138,10 @@ R3-4   VB's filter went from 4 to 12 pF, which      pn prints ``df_dvb_mhz_per_v
                                                     to +110 MHz/V against it in pn development runs at tt and
                                                     ss_cold), so a lower df/dVB needs a smaller pair share of
                                                     the tank, which the start-up margin at ss_hot does not leave
+                                                    The model bench's VDDC steps showed that pn took df/dVDDC
+                                                    with VB moving; pn now holds VB in those cases, and the
+                                                    phase noise is -108.5 dBc/Hz worst (ss_hot, signoff run
+                                                    of ``.ci/run`` at commit cccb35d)
 R3-5   the latches' low-frequency noise enters      pn measures the LO against a common current into the
        the FM terms                                 latches' tails (``df_dvtail_mhz_per_v``), takes the
                                                     latches' noise at the tails' common mode from .noise, and

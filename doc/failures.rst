@@ -58,7 +58,9 @@ Quadrature and duty over mismatch (review finding R3-1)
   asymmetry of the single-ended chains, which no sizing centres at both corners; a duty correction
   loop has not been tried. On the drawn core the signoff run of ``.ci/run`` gives 3.96 deg worst
   (ss_hot) and a lowest duty of 47.56 % (ff_cold), both listed in ``signoff/pending``, while the
-  highest duty, 51.98 % at ss_hot, now meets duty_high_mismatch. Dead ends on the way: a gated stage with its enable device at the bottom held the outputs
+  highest duty, 51.98 % at ss_hot, then met duty_high_mismatch. After the fast VB replica was
+  mended, the signoff run of ``.ci/run`` at commit cccb35d gave 52.017 % at ss_hot in one sample
+  of 150, so duty_high_mismatch is listed too. Dead ends on the way: a gated stage with its enable device at the bottom held the outputs
   at 1.8 V and drew 215 uA while disabled (the enable device is now on top); keepers between the
   first inverters' outputs raised the block sigma to 5 deg; a replica-biased first inverter gave a
   duty of 55 % at ss_cold; the block bench read 0.8 deg with no mismatch until it ran long enough
