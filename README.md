@@ -93,7 +93,9 @@ report calls those runs schematic, because not every cell is drawn.
 
 `.ci/run` on this machine's 8 cores with an empty HOME took 28 minutes 43 seconds for that commit:
 the build and the 231 tests a few minutes, the specification's rows of `signoff/moolo.toml`
-1674 s. Each bench prints its own CPU or ngspice time (cpu_s or elapsed_s).
+1674 s. With duty_high_mismatch listed, `.ci/run` on a clean clone of commit fe3736f ended
+SIGNOFF OPEN for both configurations, with exit code 0, in 31 minutes 3 seconds, and every planted
+fault caught. Each bench prints its own CPU or ngspice time (cpu_s or elapsed_s).
 
 
 ## Commands
