@@ -66,6 +66,12 @@ meas tran ref_en_low_v find v(xdet.ref) at=729n
 meas tran amp_ok_en_low_v max v(amp_ok) from=701n to=730n
 meas tran amp_ok_cold_v max v(amp_ok) from=0 to=10n
 
+* AMP_OK against the VDDL logic's rails over the whole run, disable included
+meas tran amp_ok_max max v(amp_ok) from=0 to=900n
+meas tran amp_ok_min min v(amp_ok) from=0 to=900n
+let amp_ok_peak_pct = 100*amp_ok_max/vddl
+let amp_ok_low_mv = 1e3*amp_ok_min
+
 * supply current
 meas tran ion avg i(vvddc) from=120n to=150n
 meas tran ioff avg i(vvddc) from=5n to=10n
@@ -80,6 +86,8 @@ echo "hold_en_low_v = $&hold_en_low_v"
 echo "ref_en_low_v = $&ref_en_low_v"
 echo "amp_ok_en_low_v = $&amp_ok_en_low_v"
 echo "amp_ok_cold_v = $&amp_ok_cold_v"
+echo "amp_ok_peak_pct = $&amp_ok_peak_pct"
+echo "amp_ok_low_mv = $&amp_ok_low_mv"
 echo "ivddc_ua = $&ivddc_ua"
 echo "ivddc_off_ua = $&ivddc_off_ua"
 rusage elapsed time

@@ -6,8 +6,12 @@ moolo quad: quadrature and duty of the four LO outputs from a kicked tank, at th
 .param vbq=0.8
 .param kick=0.3
 .param code=64
-.param tstop=20n
+.param tstop=18n
 .csparam tstop={tstop}
+
+* split=1 also writes the latch outputs, to split the error between latches and buffers
+.param split=0
+.csparam split={split}
 
 * core rail, a bench source through a small resistance
 Vsup vddc_src 0 {vddc}
@@ -72,13 +76,13 @@ let vb_op = v(vb)
 echo "vb_op_v = $&vb_op"
 alterparam vbq = $&vb_op
 
-* Code search: the tank's period over 15 cycles at codes 64 and 192, the code on the line through
-* 1/f^2 that puts the LO at 1575.42 MHz, then once more through that code and the nearer of the two.
+* Code search: the tank's period over 15 cycles at code 128, a first guess from the bank's step
+* (1/f^2 grows about 0.25 % a code), then the code on the line through 1/f^2 at both codes.
 * Plots are dropped between runs, so the squared periods are kept as variables.
-alterparam code = 64
+alterparam code = 128
 reset
 save v(g1) v(g2)
-tran 2p 10n 0 5p
+tran 2p 9n 0 5p
 let tank = v(g1) - v(g2)
 meas tran find_start when tank=0 rise=1 td=3n
 meas tran find_stop when tank=0 rise=16 td=3n
@@ -86,47 +90,37 @@ let y_now = ((find_stop - find_start)/15)^2
 set y_a = $&y_now
 setplot const
 destroy tran1
-alterparam code = 192
-reset
-save v(g1) v(g2)
-tran 2p 10n 0 5p
-let tank = v(g1) - v(g2)
-meas tran find_start when tank=0 rise=1 td=3n
-meas tran find_stop when tank=0 rise=16 td=3n
-let y_now = ((find_stop - find_start)/15)^2
-set y_b = $&y_now
-setplot const
-destroy tran1
 let y_target = 1/(2*1575.42e6)^2
-let code_line = 64 + 128*(y_target - $y_a)/($y_b - $y_a)
-let code_pick = floor(code_line + 0.5)*(code_line gt 0)*(code_line lt 255) + 255*(code_line ge 255)
-if (code_pick ne 64) & (code_pick ne 192)
-  alterparam code = $&code_pick
+let code_line = 128 + (y_target/$y_a - 1)/2.5e-3
+let code_guess = floor(code_line + 0.5)*(code_line gt 0)*(code_line lt 255) + 255*(code_line ge 255)
+let code_pick = code_guess
+if code_guess ne 128
+  alterparam code = $&code_guess
 reset
 save v(g1) v(g2)
-tran 2p 10n 0 5p
+tran 2p 9n 0 5p
 let tank = v(g1) - v(g2)
 meas tran find_start when tank=0 rise=1 td=3n
 meas tran find_stop when tank=0 rise=16 td=3n
 let y_now = ((find_stop - find_start)/15)^2
-  set y_c = $&y_now
+  set y_b = $&y_now
   setplot const
   destroy tran1
-  let near_a = abs(code_pick - 64) le abs(code_pick - 192)
-  let code_near = 64*near_a + 192*(1 - near_a)
-  let y_near = $y_a*near_a + $y_b*(1 - near_a)
-  let code_line = code_pick + (code_near - code_pick)*(y_target - $y_c)/(y_near - $y_c)
+  let code_line = 128 + (code_guess - 128)*(y_target - $y_a)/($y_b - $y_a)
   let code_pick = floor(code_line + 0.5)*(code_line gt 0)*(code_line lt 255) + 255*(code_line ge 255)
 end
 echo "code = $&code_pick"
 alterparam code = $&code_pick
 reset
 
-save v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf) i(vsup)
+save v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf) i(vsup) v(ip) v(in) v(qp) v(qn)
 tran 1p $&tstop 0 3p
 set wr_singlescale
 set wr_vecnames
 wrdata quad.txt v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf) i(vsup)
+if split > 0
+  wrdata quad_split.txt v(ip) v(in) v(qp) v(qn)
+end
 rusage
 .endc
 

@@ -135,29 +135,35 @@ ff_cold_high_rc            0.045 deg    49.19 %     49.23 %     106.4 %  met
 ss_hot_low_rc              0.006 deg    51.61 %     51.61 %     106.6 %  met
 =========================  ===========  ==========  ==========  =======  ======
 
-Amplitude detector (``detect``):
+Amplitude detector (``detect``), after the output change below, each run on its own
+(``signoff sim crossings/moolo_crossings.toml detect --corner NAME -j 1``):
 
-=========================  ========  ========  ==========  ==============  ======
-Corner                     trip      release   response    AMP_OK, off     rows
-=========================  ========  ========  ==========  ==============  ======
-ss_cold_high_vin           0.119 V   0.077 V   10.8 ns     2.042 V         missed
-fs_cold_high_vin           0.116 V   0.075 V   10.6 ns     2.007 V         missed
-sf_cold_high_vin           0.119 V   0.075 V   11.3 ns     2.059 V         missed
-ff_hot_low_vin             0.131 V   0.080 V   23.0 ns     2.053 V         missed
-ff_hot_low_vin_low_rc      0.133 V   0.089 V   11.9 ns     2.053 V         missed
-sf_hot_low_vin             0.136 V   0.092 V   11.9 ns     2.048 V         missed
-ff_cold_high_rc            0.111 V   0.064 V   20.6 ns     2.145 V         missed
-ss_hot_low_rc              0.136 V   0.093 V   12.4 ns     1.813 V         missed
-=========================  ========  ========  ==========  ==============  ======
+=========================  ========  ========  ==========  ============  ===========  =======  ======
+Corner                     trip      release   response    AMP_OK, off   AMP_OK peak  AMP_OK   rows
+                                                                         of VDDL      lowest
+=========================  ========  ========  ==========  ============  ===========  =======  ======
+ss_cold_high_vin           0.120 V   0.077 V   11.0 ns     0.034 V       100 %        -57 mV   met
+fs_cold_high_vin           0.116 V   0.075 V   10.8 ns     0.022 V       100 %        -55 mV   met
+sf_cold_high_vin           0.119 V   0.074 V   11.1 ns     0.033 V       100 %        -76 mV   met
+ff_hot_low_vin             0.131 V   0.079 V   23.2 ns     0.080 V       100 %        -53 mV   met
+ff_hot_low_vin_low_rc      0.133 V   0.089 V   12.1 ns     0.058 V       100 %        -58 mV   met
+sf_hot_low_vin             0.136 V   0.091 V   12.0 ns     0.066 V       100 %        -57 mV   met
+ff_cold_high_rc            0.111 V   0.064 V   20.8 ns     0.023 V       100 %        -51 mV   met
+ss_hot_low_rc              0.136 V   0.092 V   12.4 ns     0.071 V       100 %        -49 mV   met
+=========================  ========  ========  ==========  ============  ===========  =======  ======
 
 What the runs show:
 
-- The detector's AMP_OK rises to 1.81 to 2.15 V about 2.5 ns after EN falls (at 702.5 ns at
-  ss_cold_high_vin, run log of the detect bench), above VDDL (1.60 or 1.95 V), so
-  crossing_detect_disabled is missed at every crossing. AMP_OK's own output devices are 5 V
-  devices, but the pin feeds the sequencer's VDDL logic. The same bench at tt gives 2.016 V
-  (``signoff sim crossings/moolo_crossings.toml detect --corner tt``), so the glitch is not special
-  to the crossings. It is listed as open below.
+- Before the change AMP_OK rose to 1.81 to 2.15 V up to 3 ns after EN fell, above VDDL (1.60 or
+  1.95 V), and crossing_detect_disabled was missed at every crossing. The same bench gave 2.016 V
+  at tt. It also overshot at every release (up to 128.8 % of VDDL at ss_cold_high_vin) and fell to
+  -0.39 V at every trip. With VDDL at 1.6 V the 5 V output pair (MPOUT, MNOUT) has a dead band
+  where neither device conducts, and NOK's edge kicked the floating AMP_OK past the rails.
+  MPASS now passes EN to AMP_OK while CMP is high, so AMP_OK follows EN down at the disable and is
+  held up while NOK falls at a trip. MPD pulls AMP_OK down as soon as CMP falls, ahead of NOK. A
+  35 fF MIM cap takes MPASS's channel charge when CMP falls after a disable, which leaves the
+  -49 to -76 mV dip in the table. The highest AMP_OK is VDDL plus at most 37 uV, and the bench
+  rounds amp_ok_peak_pct to 0.01 %.
 - With high passives at ff (ff_hot_low_vin, ff_cold_high_rc) code 128 gives an LO of 1412 to
   1413 MHz and the tank's amplitude falls to 0.338 V at ff_hot_low_vin, against 0.47 to 0.71 V at
   the other crossings. The detector trips at 0.131 V there, which is 39 % of that amplitude.
@@ -273,6 +279,5 @@ to source stepping and stopped on the same overflow.
 Open
 ----
 
-- AMP_OK's glitch above VDDL at the disable (detect bench, every crossing).
 - The low tank amplitude at ff with high passives (0.338 V at ff_hot_low_vin), where the detector
   trips at 39 % of the steady amplitude.

@@ -8,6 +8,45 @@ core was its schematic or its extraction; from "LO moving after LO_READY" down t
 binning" on come from the first landing, whose development decks ran under the kit's classic
 ``.lib``; their figures are kept as history and are superseded by the entries above.
 
+Quadrature and duty over mismatch, second round (review findings R4-1 and R4-2)
+  On the drawn core at ss_hot the 30 seeds gave 3.96 deg and a highest duty of 52.017 %
+  (baseline ``signoff sim`` of quad, this round's first run). The latches' differential
+  crossings carry most of the error, and each pair's P and N outputs ran as two independent
+  single-ended chains. Each attempt below is a quad run over the 30 seeds on the drawn core with
+  the buffers as their schematic, with ``--at split=1``:
+
+  4. Weak cross-coupled keepers between BP and BN of each channel (pfets 1 um, nfets 0.6 um over
+     a 1.2 um footer on ENI, so they are off and the outputs stay low while EN_CORE is low):
+     2.79 deg and 51.945 % at ss_hot, 1.94 deg and 48.40 % at ff_cold. The buffers drew 67 uA
+     more (block bench at tt, 2.025 mA), which the 7 mA row does not leave.
+  5. The same, paid for with smaller first inverters (6/3 um) and output drivers (7/5 um):
+     2.95 deg and 52.035 % at ss_hot, 3.59 deg at ss_cold, so the first inverters stay 8/4 um.
+  6. Keepers of attempt 4, output drivers 7/5 um and a tail of 17 fingers (kept, current
+     neutral: 1.957 mA in the block bench at tt, top gives 6.984 mA at tt): 2.58 deg at tt,
+     3.31 deg at ss_cold (2 of 30 over), 2.93 deg at ss_hot, 1.94 deg at ff_cold and 2.14 deg at
+     ff_hot; every duty within 48.19 to 51.94 %.
+  7. Keepers twice as strong (2/1.2 um, footer 2.4 um): the within-pair skew fell from sigma
+     1.28 to 0.97 deg at ss_cold, but the worst grew to 3.45 deg there and the buffers drew
+     75 uA more, so this was not kept.
+
+  What is left at ss_cold is the I/Q error of the pairs (``iq_err_deg`` sigma 1.39 deg, worst
+  -2.93 deg). The split of attempt 6 there: the latches' crossings sigma 1.40 to 1.75 deg (worst
+  4.14 deg), the buffers' share sigma 1.53 to 1.59 deg, running partly against the latches'.
+  At ss_hot the latches give sigma 1.75 to 2.21 deg and the buffers 1.19 to 1.35 deg. Not tried
+  yet: larger latch loads and devices in the drawn core (Pelgrom area), and longer first inverters
+  paid for from the output stage. quad_phase_mismatch stays in ``signoff/pending`` with these
+  figures.
+
+Detector output above VDDL
+  AMP_OK rose to 1.81 to 2.15 V for about 2.5 ns after EN fell, and past both rails at every
+  release (up to 128.8 % of VDDL at ss_cold) and trip (down to -0.39 V), at every corner and
+  crossing (detect block bench). Cause: on a 1.6 V VDDL the 5 V output pair has a band of input
+  where neither device conducts, so AMP_OK floated and the comparator's edge pushed it past
+  the rails. Fix: a pass device from EN to AMP_OK and a pull-down, both on the comparator's
+  output, with 35 fF on AMP_OK to take the pass device's channel charge (a first try without
+  the capacitor left a -100 mV dip at tt). AMP_OK now stays within VSS - 76 mV and VDDL + 37 uV
+  at the five corners and the eight crossings (detect bench, ``signoff sim``).
+
 Phase noise read low: VDDC's sensitivity with VB moving
   The model bench's VDDC steps with VB held gave df/dVDDC of 97 MHz/V at tt, where pn had
   11.2 MHz/V. Cause: pn stepped the bench rail and let the bias block's operating point move VB

@@ -25,8 +25,8 @@ COLUMNS = {
 # firing order with I leading Q
 OUTPUTS = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
 
-# about 19 LO cycles at the end of the run
-WINDOW = 12e-9
+# about 16 LO cycles at the end of the run
+WINDOW = 10e-9
 MIN_TANK_V = 0.1
 SETTLED = 0.02
 
@@ -89,6 +89,13 @@ def measure(table, window=WINDOW):
     steps = waves.phase_steps(edges, 1 / lock["f_lo"])
     errors = [step - 90.0 * (number + 1) for number, step in enumerate(steps)]
 
+    # fundamentals: I against Q as pairs, and P against N within each pair
+    lo_i = table["lo_ip"] - table["lo_in"]
+    lo_q = table["lo_qp"] - table["lo_qn"]
+    iq_lag = waves.lag(t, lo_i, lo_q, lock["f_lo"], start, stop)
+    skew_i = waves.lag(t, table["lo_ip"], table["lo_in"], lock["f_lo"], start, stop) - 180.0
+    skew_q = waves.lag(t, table["lo_qp"], table["lo_qn"], lock["f_lo"], start, stop) - 180.0
+
     figures = {
         "phase_err_deg": max(abs(error) for error in errors),
         "duty_min_pct": min(duties.values()),
@@ -99,6 +106,9 @@ def measure(table, window=WINDOW):
     for name, step in zip(OUTPUTS[1:], steps):
         figures[f"step_{name[3:]}_deg"] = step
     figures.update({
+        "iq_err_deg": iq_lag - 90.0,
+        "skew_i_deg": skew_i,
+        "skew_q_deg": skew_q,
         "f_lo_mhz": 1e-6 * lock["f_lo"],
         "tank_amp_v": lock["tank_amplitude"],
         "vb_v": waves.average(t, table["vb"], start, stop),
@@ -109,8 +119,61 @@ def measure(table, window=WINDOW):
     return figures
 
 
+SPLIT_COLUMNS = ("ip", "in", "qp", "qn")
+
+
+def read_split(path):
+    """The latch outputs that the bench writes with split=1, as {name: array}."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from None
+    expected = ["time", *(f"v({name})" for name in SPLIT_COLUMNS)]
+    if not lines or lines[0].split() != expected:
+        raise MeasureError(f"{path}: columns are not {expected}")
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != len(expected) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: garbled, shape {table.shape}")
+    columns = {"time": table[:, 0]}
+    columns.update({name: table[:, number + 1] for number, name in enumerate(SPLIT_COLUMNS)})
+    return columns
+
+
+def latch_split(latches, figures, window=WINDOW):
+    """Steps of the latches' differential crossings, in the outputs' firing order, and the buffers' share.
+
+    LO_IP follows the rising crossing of IP - IN and LO_IN the falling one; the same for Q.
+    """
+    t = latches["time"]
+    stop = t[-1]
+    start = stop - window
+    dif_i = latches["ip"] - latches["in"]
+    dif_q = latches["qp"] - latches["qn"]
+    edges = []
+    for dif, rising in ((dif_i, True), (dif_q, True), (dif_i, False), (dif_q, False)):
+        tw, y = waves.window(t, dif, start, stop)
+        edges.append(waves.crossings(tw, y, 0.0, rising=rising))
+    steps = waves.phase_steps(edges, 1e-6 / figures["f_lo_mhz"])
+    split = {}
+    for number, (name, step) in enumerate(zip(OUTPUTS[1:], steps)):
+        split[f"latch_err_{name[3:]}_deg"] = step - 90.0 * (number + 1)
+        split[f"buffer_err_{name[3:]}_deg"] = figures[f"step_{name[3:]}_deg"] - step
+    return split
+
+
+def produce(folder):
+    figures = measure(read_table(folder / "quad.txt"))
+    if (folder / "quad_split.txt").exists():
+        figures.update(latch_split(read_split(folder / "quad_split.txt"), figures))
+    return figures
+
+
 def main():
-    return post.run("quad", lambda folder: measure(read_table(folder / "quad.txt")))
+    return post.run("quad", produce)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import osc, raw, runs, stress
-from .waves import MeasureError, average, crossings, window
+from .waves import MeasureError, average, crossings, phase_steps, window
 
 REFCLK_HZ = 16.368e6
 RTL_CYCLES = {"ldo_start": 4, "ref_fast": 3}
@@ -18,6 +18,7 @@ TANK_MIN_V = 0.1
 SETTLE_LIMIT_PCT = 1.0
 STRESS_SHOWN = 4
 LO_OUTPUTS = ("lo_ip", "lo_in", "lo_qp", "lo_qn")
+FIRING_ORDER = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
 
 
 def first_edge(t, y, level, rising, after=None, what="the signal"):
@@ -92,7 +93,16 @@ def lo_figures(t, signals, start, stop):
         _, part = window(t, signals[name], first, last)
         swings[name] = 100.0 * float(part.max() - part.min()) / vddc
     least = min(swings, key=swings.get)
-    return {"f_lo_mhz": lock["f_lo"] / 1e6, "f_tank_ghz": lock["f_tank"] / 1e9, "tank_amplitude_v": lock["tank_amplitude"],
+
+    # rising edges in firing order, I leading Q: steps of 90, 180 and 270 degrees from LO_IP
+    edges = []
+    for name in FIRING_ORDER:
+        tw, part = window(t, signals[name], first, last)
+        edges.append(crossings(tw, part, vddc / 2, rising=True))
+    steps = phase_steps(edges, 1 / lock["f_lo"])
+    order = {f"step_{name[3:]}_deg": step for name, step in zip(FIRING_ORDER[1:], steps)}
+    order["step_err_deg"] = max(abs(step - 90.0 * (number + 1)) for number, step in enumerate(steps))
+    return {**order,"f_lo_mhz": lock["f_lo"] / 1e6, "f_tank_ghz": lock["f_tank"] / 1e9, "tank_amplitude_v": lock["tank_amplitude"],
             "swing_pct": swings[least], "swing_output": least, "ivin_ma": 1e3 * average(t, signals["ivin"], first, last),
             "lo_cycles": round((last - first) * lock["f_lo"])}
 

@@ -135,3 +135,24 @@ def amplitude(t, y, start, stop):
     """Half the peak-to-peak value inside the window."""
     _, part = window(t, y, start, stop)
     return 0.5 * float(part.max() - part.min())
+
+
+def lag(t, reference, y, f, start, stop):
+    """Phase lag of y's fundamental at f behind reference's, in degrees from 0 to 360.
+
+    Both are taken over the whole cycles of f that fit between start and stop.
+    """
+    if f <= 0:
+        raise MeasureError("frequency must be positive")
+    cycles = int(np.floor((stop - start) * f))
+    if cycles < 1:
+        raise MeasureError(f"the window {start:g} to {stop:g} holds no whole cycle of {f:g} Hz")
+    stop = start + cycles / f
+    tw, a = window(t, reference, start, stop)
+    _, b = window(t, y, start, stop)
+    kernel = np.exp(-2j * np.pi * f * tw)
+    ref = np.trapezoid(a * kernel, tw)
+    sig = np.trapezoid(b * kernel, tw)
+    if abs(ref) == 0 or abs(sig) == 0:
+        raise MeasureError("a waveform has no component at the frequency asked for")
+    return float(np.degrees(np.angle(ref / sig)) % 360.0)

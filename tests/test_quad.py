@@ -81,6 +81,21 @@ def test_known_phase_and_duty():
     assert figures["duty_qp_pct"] == pytest.approx(53.0, abs=0.05)
 
 
+def test_pair_errors_from_fundamentals():
+    # the Q pair 2 degrees late as a whole, and LO_IN 3 degrees late within the I pair
+    figures = quad.measure(table(delays=(0, 0.25 + 2 / 360, 0.5 + 3 / 360, 0.75 + 2 / 360)))
+    assert figures["skew_i_deg"] == pytest.approx(3.0, abs=0.05)
+    assert figures["skew_q_deg"] == pytest.approx(0.0, abs=0.05)
+    assert figures["iq_err_deg"] == pytest.approx(2.0 - 1.5, abs=0.05)
+
+
+def test_pair_errors_keep_their_sign():
+    figures = quad.measure(table(delays=(0, 0.25 - 2 / 360, 0.5, 0.75 - 6 / 360)))
+    assert figures["skew_q_deg"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["skew_i_deg"] == pytest.approx(0.0, abs=0.05)
+    assert figures["iq_err_deg"] == pytest.approx(-4.0, abs=0.05)
+
+
 def test_early_output_counts_as_error():
     figures = quad.measure(table(delays=(0, 0.25 - 1.5 / 360, 0.5, 0.75)))
     assert figures["step_qp_deg"] == pytest.approx(88.5, abs=0.05)
@@ -154,3 +169,37 @@ def test_log_without_rusage_fails(tmp_path, monkeypatch, capsys):
     status, figures, error = run_post(tmp_path, monkeypatch, capsys)
     assert status != 0
     assert "elapsed" in error
+
+
+def latches(t, q_late=0.0):
+    """Latch outputs around 1.2 V: IN the complement of IP, Q a quarter period later plus q_late degrees."""
+    ip = 1.2 + 0.5 * (output(t, 0, 0.5) / VDDC - 0.5)
+    qp = 1.2 + 0.5 * (output(t, 0.25 + q_late / 360, 0.5) / VDDC - 0.5)
+    return {"time": t, "ip": ip, "in": 2.4 - ip, "qp": qp, "qn": 2.4 - qp}
+
+
+def test_split_between_latches_and_buffers():
+    # the latches put Q 1.5 degrees late, the outputs show 2.4 degrees: the buffers add 0.9
+    columns = table(delays=(0, 0.25 + 2.4 / 360, 0.5, 0.75 + 2.4 / 360))
+    figures = quad.measure(columns)
+    split = quad.latch_split(latches(columns["time"], q_late=1.5), figures)
+    assert split["latch_err_qp_deg"] == pytest.approx(1.5, abs=0.05)
+    assert split["latch_err_qn_deg"] == pytest.approx(1.5, abs=0.05)
+    assert split["latch_err_in_deg"] == pytest.approx(0.0, abs=0.05)
+    assert split["buffer_err_qp_deg"] == pytest.approx(0.9, abs=0.05)
+    assert split["buffer_err_in_deg"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_split_written_only_with_the_option(tmp_path, monkeypatch, capsys):
+    write(tmp_path, table())
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert "latch_err_qp_deg" not in figures
+
+
+def test_garbled_split_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path, table())
+    shutil.copy(CASES / "quad_garbled.txt", tmp_path / "quad_split.txt")
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert not figures

@@ -26,14 +26,16 @@ def pulse(t, start, stop):
     return ramp(t, start) - ramp(t, stop)
 
 
-def run_signals(ldo_cycles=4, ref_cycles=3, vb_cycles=20, tank=0.3, f_lo=F_TANK / 2, qn_swing=0.81, ivin_ma=5.0):
+def run_signals(ldo_cycles=4, ref_cycles=3, vb_cycles=20, tank=0.3, f_lo=F_TANK / 2, qn_swing=0.81, ivin_ma=5.0,
+                q_lag_deg=90.0):
     """Waveforms of a made-up top run: sequencer steps, a tank, the LO and the supplies."""
     t = np.concatenate((np.arange(0, T_READY, 1e-9), np.arange(T_READY, T_READY + 20e-9, 2e-12)))
     core = T_LDO + ldo_cycles * PERIOD
     on = ramp(t, core, edge=1e-9)
     phase = 2 * np.pi * f_lo * t
     lo = {"lo_ip": 0.9 + 0.9 * np.tanh(5 * np.sin(phase)), "lo_in": 0.9 - 0.9 * np.tanh(5 * np.sin(phase)),
-          "lo_qp": 0.9 + 0.9 * np.tanh(5 * np.cos(phase)), "lo_qn": 0.9 - qn_swing * np.tanh(5 * np.cos(phase))}
+          "lo_qp": 0.9 + 0.9 * np.tanh(5 * np.sin(phase - np.radians(q_lag_deg))),
+          "lo_qn": 0.9 - qn_swing * np.tanh(5 * np.sin(phase - np.radians(q_lag_deg)))}
     ring = tank * np.sin(2 * np.pi * F_TANK * t) * on
     return t, {
         "time": t,
@@ -92,6 +94,23 @@ def test_known_run(folder):
     assert found["vb_ready_err_pct"] == pytest.approx(0.0, abs=1e-6)
     assert found["stress_pct"] == pytest.approx(100 * 1.8 / 1.95, rel=1e-3)
     assert found["cpu_s"] == pytest.approx(123.4)
+    assert found["step_qp_deg"] == pytest.approx(90.0, abs=0.2)
+    assert found["step_in_deg"] == pytest.approx(180.0, abs=0.2)
+    assert found["step_err_deg"] == pytest.approx(0.0, abs=0.3)
+
+
+@pytest.mark.parametrize("lag, error", [(93.0, 3.0), (87.5, 2.5)])
+def test_quadrature_step_both_ways(folder, lag, error):
+    found, failures = measure(folder, q_lag_deg=lag)
+    assert failures == []
+    assert found["step_qp_deg"] == pytest.approx(lag, abs=0.2)
+    assert found["step_err_deg"] == pytest.approx(error, abs=0.3)
+
+
+def test_q_leading_i_reads_180(folder):
+    found, failures = measure(folder, q_lag_deg=-90.0)
+    assert found["step_qp_deg"] == pytest.approx(270.0, abs=0.2)
+    assert found["step_err_deg"] == pytest.approx(180.0, abs=0.3)
 
 
 def test_double_counted_refclk_fails(folder):

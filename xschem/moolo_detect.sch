@@ -265,3 +265,21 @@ C {lab_pin.sym} 1330 -150 0 0 {name=l305 lab=ENB}
 C {lab_pin.sym} 1370 -120 0 0 {name=l306 lab=VSS}
 C {lab_pin.sym} 1370 -150 0 0 {name=l307 lab=VSS}
 T {follower drains to ground while EN is low: the tank can still ring below ground at the gates after the disable, and this keeps the followers inside the 1.8 V rating} 1240 -90 0 0 0.2 0.2 {}
+T {AMP_OK held through NOK's edges} 1000 650 0 0 0.3 0.3 {}
+T {With VDDL at 1.6 V the 5 V output pair has a dead band, and AMP_OK floated there and was kicked past the rails by NOK. MPASS and MPD now drive it through every edge.} 1000 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 850 0 0 {name=MPASS W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 820 0 0 {name=l400 lab=EN}
+C {lab_pin.sym} 980 850 0 0 {name=l401 lab=CMP}
+C {lab_pin.sym} 1020 880 0 0 {name=l402 lab=AMP_OK}
+C {lab_pin.sym} 1020 850 0 0 {name=l403 lab=VSS}
+T {passes EN while CMP is high, so AMP_OK follows EN down at the disable. W = 2 overcomes MPOUT within 1 ns} 1040 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1150 750 0 0 {name=MPD W=1.68 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1170 720 0 0 {name=l404 lab=AMP_OK}
+C {lab_pin.sym} 1130 750 0 0 {name=l405 lab=CMP}
+C {lab_pin.sym} 1170 780 0 0 {name=l406 lab=VSS}
+C {lab_pin.sym} 1170 750 0 0 {name=l407 lab=VDDL}
+T {pulls AMP_OK below VDDL as CMP falls, ahead of NOK (sized as MPOUT)} 1190 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=CAMP W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1000 970 0 0 {name=l408 lab=AMP_OK}
+C {lab_pin.sym} 1000 1030 0 0 {name=l409 lab=VSS}
+T {about 35 fF, takes MPASS's channel charge when CMP falls after a disable} 1040 1040 0 0 0.2 0.2 {}

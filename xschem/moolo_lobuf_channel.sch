@@ -13,7 +13,7 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=INN}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=OUTN}
 T {first stage} 0 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=18 L=0.5 nf=18 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=17 L=0.5 nf=17 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
@@ -125,24 +125,50 @@ C {lab_pin.sym} 380 640 0 0 {name=l78 lab=AN}
 C {lab_pin.sym} 420 670 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 420 640 0 0 {name=l80 lab=VSS}
 T {output drivers} 800 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPOP W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPOP W=7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l81 lab=VDDC}
 C {lab_pin.sym} 780 400 0 0 {name=l82 lab=BP}
 C {lab_pin.sym} 820 430 0 0 {name=l83 lab=OUTP}
 C {lab_pin.sym} 820 400 0 0 {name=l84 lab=VDDC}
 T {P to N ratio for equal rise and fall into the mixer gate} 840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=MNOP W=5.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=MNOP W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 490 0 0 {name=l85 lab=OUTP}
 C {lab_pin.sym} 780 520 0 0 {name=l86 lab=BP}
 C {lab_pin.sym} 820 550 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 820 520 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 400 0 0 {name=MPON W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 400 0 0 {name=MPON W=7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 0 {name=l89 lab=VDDC}
 C {lab_pin.sym} 1080 400 0 0 {name=l90 lab=BN}
 C {lab_pin.sym} 1120 430 0 0 {name=l91 lab=OUTN}
 C {lab_pin.sym} 1120 400 0 0 {name=l92 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 520 0 0 {name=MNON W=5.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 520 0 0 {name=MNON W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 490 0 0 {name=l93 lab=OUTN}
 C {lab_pin.sym} 1080 520 0 0 {name=l94 lab=BN}
 C {lab_pin.sym} 1120 550 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1120 520 0 0 {name=l96 lab=VSS}
+T {P and N keepers} 0 800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MKPP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l97 lab=VDDC}
+C {lab_pin.sym} -20 900 0 0 {name=l98 lab=BN}
+C {lab_pin.sym} 20 930 0 0 {name=l99 lab=BP}
+C {lab_pin.sym} 20 900 0 0 {name=l100 lab=VDDC}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1020 0 0 {name=MKNP W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 990 0 0 {name=l101 lab=BP}
+C {lab_pin.sym} -20 1020 0 0 {name=l102 lab=BN}
+C {lab_pin.sym} 20 1050 0 0 {name=l103 lab=KS}
+C {lab_pin.sym} 20 1020 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MKPN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 870 0 0 {name=l105 lab=VDDC}
+C {lab_pin.sym} 280 900 0 0 {name=l106 lab=BP}
+C {lab_pin.sym} 320 930 0 0 {name=l107 lab=BN}
+C {lab_pin.sym} 320 900 0 0 {name=l108 lab=VDDC}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1020 0 0 {name=MKNN W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 990 0 0 {name=l109 lab=BN}
+C {lab_pin.sym} 280 1020 0 0 {name=l110 lab=BP}
+C {lab_pin.sym} 320 1050 0 0 {name=l111 lab=KS}
+C {lab_pin.sym} 320 1020 0 0 {name=l112 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1020 0 0 {name=MKEN W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 990 0 0 {name=l113 lab=KS}
+C {lab_pin.sym} 580 1020 0 0 {name=l114 lab=ENI}
+C {lab_pin.sym} 620 1050 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 620 1020 0 0 {name=l116 lab=VSS}
