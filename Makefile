@@ -30,11 +30,16 @@ build/rtl/moolo_seq_cosim.vvp: $(RTL) benches/common/moolo_seq_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # the drawn core: Magic writes build/layout/moolo_core.mag, its device cells and the GDS
-layout: build/layout/moolo_core.gds build/layout/moolo_core_sim.spice
+layout: build/layout/moolo_core.gds build/layout/moolo_core_sim.spice build/layout/moolo_lobuf.gds
 
-build/layout/moolo_core.gds: layout/moolo_core.tcl
+build/layout/moolo_core.gds: layout/moolo_core.tcl layout/procs.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/moolo_core.tcl
+
+# the LO buffers, drawn in their own folder build/layout/moolo_lobuf beside the core's cells
+build/layout/moolo_lobuf.gds: layout/moolo_lobuf.tcl layout/procs.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/moolo_lobuf.tcl
 
 # The macro's benches simulate signoff's extraction with its parallel fingers and bank units merged,
 # which halves the core's simulation time; the core's own row keeps signoff's netlist as it is.
