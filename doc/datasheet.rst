@@ -54,6 +54,15 @@ their drain supply, so a PD pulse from steady state restarts it cleanly. Every r
 signal is a 5 V device, because VDDL reaches 1.95 V, the 1.8 V devices' rating, and every 5 V nfet
 that sits fully on is at least 2 um long, so the kit's noise model stays positive in .noise.
 
+Each LO buffer takes one latch pair into a CML stage, couples its two outputs through MIM
+capacitors into self-biased inverters, and drives the mixer through a gated second stage and an
+output inverter. Weak cross-coupled keepers between the two second-stage nodes tie the P and N
+chains together, so each edge of one output is driven by the opposite edge of the other. The
+keepers sit on a footer that EN_CORE turns off, so while the core is disabled all four outputs stay
+low and the buffers draw only leakage (at most 0.9 uA, at ff_hot, block bench). Both buffers draw
+1.957 mA at tt in their block bench, against 1.958 mA before the keepers, because the output
+drivers (7/5 um) and the CML tails (17 fingers) were trimmed to pay for them.
+
 In power-down the LDO disconnects the IBIAS input, and the pin rests at the generator's compliance.
 The whole macro then draws well under a nanoampere from VIN and IBIAS together.
 
@@ -113,6 +122,32 @@ the tank starts, the dip that the project row wake_vddc_low lists.
 .. image:: moolo_core_layout.png
 
 The drawn core, 42,272 um2 (layout/plot_layout.py from the GDS of ``make layout``).
+
+.. image:: moolo_lobuf_layout.png
+
+The drawn LO buffers, 19,615 um2, with I on the left and Q on the right, each the mirror image of
+the other (layout/moolo_lobuf.tcl). They pass DRC and LVS, but their wiring is still too heavy for
+the macro, which simulates them as their schematic (see ``signoff/pending``).
+
+Quadrature over mismatch
+------------------------
+
+quad prints, besides the specification's figure (each output's rising edge against LO_IP's), the
+I/Q error of the pairs (the fundamental of LO_QP - LO_QN against that of LO_IP - LO_IN, less 90
+degrees, ``iq_err_deg``) and the skew within each pair (``skew_i_deg``, ``skew_q_deg``, the
+fundamental of LO_IN against LO_IP's, less 180 degrees). With ``--at split=1`` it also writes the
+latch outputs and splits each step into the latches' share and the buffers'. The table gives the
+worst of the 30 samples at each corner (``signoff sim`` of quad with ``--samples 30``, drawn core,
+buffers as their schematic). The per-output figure misses 3 degrees at ss_cold only.
+
+==================================  =======  =======  =======  =======  =======
+Figure (worst of 30, degrees)       tt       ss_cold  ss_hot   ff_cold  ff_hot
+==================================  =======  =======  =======  =======  =======
+Each output against LO_IP           2.58     3.31     2.93     1.94     2.14
+I/Q error of the pairs              1.85     2.93     2.02     1.54     1.35
+Skew within the I pair              2.26     3.50     2.67     1.58     1.37
+Skew within the Q pair              1.45     2.31     1.85     1.09     0.92
+==================================  =======  =======  =======  =======  =======
 
 Start-up and current
 --------------------

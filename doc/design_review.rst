@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed twice before design work (DR1 to DR13, then R2-1 to R2-3), the first
-landing was reviewed with simulations (L1 to L10), and so was the first whole cut (R3-1 to R3-6). Each row names the fix in the design and the
+landing was reviewed with simulations (L1 to L10), and so were the first whole cut (R3-1 to R3-6)
+and the drawn core (R4-1 to R4-7), followed by a review of the plan for the drawn buffers (P4-1 to P4-5). Each row names the fix in the design and the
 bench or run that covers it, or says plainly that none does yet. "Sign-off bench" means a bench of
 ``signoff/moolo.toml`` that ``signoff run`` runs at every corner; "block bench" means a bench run
 with ``signoff sim`` while designing, outside CI. Rows of our own configuration are called project
@@ -128,8 +129,10 @@ R3-2   the core drawn as one symmetric structure:   ``core_tune`` (signoff/moolo
 R3-3   quad, pn and push search their own code      the three benches print ``code`` and the LO they measured
        for the LO nearest 1575.42 MHz: two short    at (quad ``f_lo_mhz``, pn ``f_lo_mhz`` and
        runs at codes 64 and 192, the line through   ``f_lo_error_mhz``, push ``f_lo_3v0_mhz``); the step is
-       1/f^2, one more step through the code it     ``meas/codes.py`` in pn and the same arithmetic in the quad
-       gave                                         and push decks
+       1/f^2, one more step through the code it     ``meas/codes.py`` in pn and the same arithmetic in the push
+       gave (quad now starts from code 128 and      deck; quad's own search is in its deck
+       the bank's step, then the line through
+       both runs, to save one run)
 R3-4   VB's filter went from 4 to 12 pF, which      pn prints ``df_dvb_mhz_per_v`` and every term at every
        takes the VB term of the phase noise down    corner; wake_lo_at_ready and phase_noise at ss_cold. df/dVB
        9.5 dB; a fast replica at four times the     itself is not reduced: on the drawn core it is -238 MHz/V at
@@ -155,3 +158,52 @@ R3-6   in the LDO, M44 holds END low until the      the crossings run (``make cr
        is connected                                 at every corner
 =====  ===========================================  ============================================================
 
+Review of the drawn core
+------------------------
+
+R4-5 and R4-6 are not taken up yet. "Attempt" refers to the entries of ``doc/failures.rst``.
+
+=====  ===========================================  ============================================================
+Item   Fix in the design                            Test or run
+=====  ===========================================  ============================================================
+R4-1   weak cross-coupled keepers between BP and    ``quad`` over the 30 seeds at every corner prints
+       BN of each buffer channel, off with the      ``iq_err_deg``, ``skew_i_deg`` and ``skew_q_deg``; with
+       enable; output drivers and tails trimmed to  ``--at split=1`` the latches' and the buffers' shares.
+       pay for them (attempts 4 to 7)               Schematic buffers: 2.58 to 2.93 deg at tt, ss_hot, ff_cold
+                                                    and ff_hot, 3.31 deg at ss_cold (listed); duty within
+                                                    48.19 to 51.94 % at every corner. The latches' offset was
+                                                    not reduced
+R4-2   buffer changes judged with quad over the     every attempt of this round is a quad run over 30 seeds
+       seeds, not the block bench alone             at ss_hot and ss_cold, with the split
+R4-3   quad's code search takes two runs instead    the benches' printed times of the CI run, in the README's
+       of three and a 10 ns window; the benches     table
+       named in the README's table were shortened
+R4-4   the detector's output pair gets a pass       ``detect`` prints ``amp_ok_peak_pct`` and ``amp_ok_low_mv``
+       device from EN and a pull-down, both on the  at every corner (project rows detect_amp_ok_peak and
+       comparator's output, and 35 fF on AMP_OK     detect_amp_ok_low); the crossings' figures are in
+                                                    ``doc/crossings.rst``
+R4-7   the buffer fault's comment names             reading; the fault entry fails on buffer_quadrature
+       buffer_quadrature
+=====  ===========================================  ============================================================
+
+Review of the plan for the drawn buffers
+----------------------------------------
+
+=====  ===========================================  ============================================================
+Item   Fix in the design                            Test or run
+=====  ===========================================  ============================================================
+P4-1   the keepers are paid for inside the buffers  ``top`` at tt: active_current 6.984 mA (``signoff sim``);
+       (7/5 um output drivers, 17-finger tails);    the buffers' block bench at tt gives 1.957 mA against
+       the LDO is unchanged                         1.958 mA before
+P4-2   the keepers sit on a footer switched by the  project rows buffer_off_outputs (each of the four outputs,
+       enable, so they are off with EN_CORE low     at most 0.1 V) and buffer_off_current (at most 5 uA) from
+                                                    the buffers' block bench at every corner
+P4-3   duty centred by the keepers and sizing, no   the README's CPU table of the CI run
+       loop; CPU cut as in R4-3
+P4-4   the drawn buffers' own deck runs them from   both decks stop with an error above 1.95 V
+       the corner's VDDC; benches/lobuf.sp keeps    (``--at vdd=2.0`` on the drawn deck, a temporary 2.0 V on
+       1.8 V                                        the other, ``signoff sim``)
+P4-5   top measures the steps of the four outputs'  project row lo_order at every corner (top); the buffer
+       rising edges in the product's wiring         fault stays in the buffers' schematic, which the macro
+                                                    still simulates, and fails on buffer_quadrature
+=====  ===========================================  ============================================================
