@@ -142,11 +142,30 @@ def seeded_deck(folder, voltages, t, span=2e-9, end=None, source="run.sp", targe
     return runs.nodeset_deck(folder, seeds, source, target)
 
 
+# Seeds averaged over a few spans: Newton from one mean can still throw a varactor node into the
+# cosh overflow (seen at ff_cold with the 2 ns mean), while a longer mean of the same run converges.
+SEED_SPANS = (2e-9, 4e-9, 8e-9)
+
+
+def settled_point(folder, voltages, t, end=None, flag="top_settled", result_name="top_op.raw"):
+    """run_settled from the first of SEED_SPANS whose seeded operating point converges cleanly."""
+    errors = []
+    for span in SEED_SPANS:
+        target = f"settled_{1e9 * span:g}ns.sp"
+        try:
+            return run_settled(folder, seeded_deck(folder, voltages, t, span=span, end=end, target=target),
+                               flag=flag, result_name=result_name)
+        except MeasureError as error:
+            errors.append(f"{1e9 * span:g} ns seeds: {error}")
+    raise MeasureError("; ".join(errors))
+
+
 def run_settled(folder, deck="run.sp", minutes=5, flag="top_settled", result_name="top_op.raw"):
     """Settled VDDC and VB from the deck's own settled branch, in a second ngspice (Icarus runs once a process)."""
     result = folder / result_name
     result.unlink(missing_ok=True)
-    runs.run(["ngspice", "-b", "-D", flag, deck], folder, "settled.log", "the settled operating point", minutes)
+    runs.run(["ngspice", "-b", "-D", flag, deck], folder, f"{Path(deck).stem}.log", "the settled operating point",
+             minutes)
     plot = raw.read_raw(result)[0]
     try:
         return {"vddc": float(plot["v(xdut.vddc)"][0]), "vb": float(plot["v(xdut.vb)"][0])}
@@ -195,7 +214,7 @@ def figures(folder, vddl):
         release, ready = ready_times(t, signals["pd"], signals["lo_ready"], level)
         found["ready_ns"] = 1e9 * (ready - release)
         settled = settle_errors(t, signals["vddc"], signals["vb"], ready,
-                                run_settled(folder, seeded_deck(folder, voltages, t)))
+                                settled_point(folder, voltages, t))
         found.update(settled)
         lo = lo_figures(t, signals, ready, t[-1])
         unsettled = [name for name in ("vddc", "vb") if abs(settled[f"{name}_ready_err_pct"]) > SETTLE_LIMIT_PCT]

@@ -70,7 +70,7 @@ def write_raw(path, columns):
 def folder(tmp_path, monkeypatch):
     shutil.copy(CASES / "top_run.sp", tmp_path / "run.sp")
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 123.4\n")
-    monkeypatch.setattr(top, "run_settled", lambda where, deck="run.sp": {"vddc": 1.81, "vb": 0.8})
+    monkeypatch.setattr(top, "run_settled", lambda where, deck="run.sp", **options: {"vddc": 1.81, "vb": 0.8})
     return tmp_path
 
 
@@ -132,7 +132,7 @@ def test_divider_off_half_the_tank_fails(folder):
 
 
 def test_unsettled_bias_withholds_the_lo(folder, monkeypatch):
-    monkeypatch.setattr(top, "run_settled", lambda where, deck="run.sp": {"vddc": 1.81, "vb": 0.82})
+    monkeypatch.setattr(top, "run_settled", lambda where, deck="run.sp", **options: {"vddc": 1.81, "vb": 0.82})
     found, failures = measure(folder)
     assert found["vb_ready_err_pct"] == pytest.approx(100 * (0.8 - 0.82) / 0.82)
     assert "f_lo_mhz" not in found
@@ -212,3 +212,30 @@ def test_raw_without_a_needed_vector_fails(folder):
     write_raw(folder / "top.raw", columns)
     with pytest.raises(MeasureError, match="lo_ready"):
         top.figures(folder, VDDL)
+
+
+def test_settled_point_tries_longer_seeds(folder, monkeypatch):
+    tried = []
+
+    def settle(where, deck, flag="top_settled", result_name="top_op.raw"):
+        tried.append(deck)
+        if len(tried) < 2:
+            raise MeasureError("the settled operating point failed (Error: 7930.8 out of range for cosh)")
+        return {"vddc": 1.8, "vb": 0.8}
+
+    monkeypatch.setattr(top, "run_settled", settle)
+    write_raw(folder / "top.raw", run_signals()[1])
+    t, _, voltages = top.read_run(folder)
+    assert top.settled_point(folder, voltages, t) == {"vddc": 1.8, "vb": 0.8}
+    assert tried == ["settled_2ns.sp", "settled_4ns.sp"]
+
+
+def test_settled_point_fails_when_every_seed_fails(folder, monkeypatch):
+    def settle(where, deck, flag="top_settled", result_name="top_op.raw"):
+        raise MeasureError("source stepping failed")
+
+    monkeypatch.setattr(top, "run_settled", settle)
+    write_raw(folder / "top.raw", run_signals()[1])
+    t, _, voltages = top.read_run(folder)
+    with pytest.raises(MeasureError, match="8 ns seeds"):
+        top.settled_point(folder, voltages, t)
