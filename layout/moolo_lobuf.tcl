@@ -4,15 +4,15 @@
 set sizes {
     MT     nfet_01v8       17    0.5   6
     M      nfet_01v8       10    0.15  4
-    MP1    pfet_01v8       8     0.15  2
+    MP1    pfet_01v8       8     0.15  1
     MN1    nfet_01v8       4     0.15  1
-    MFOOT  nfet_01v8       10    0.15  4
-    MP2    pfet_01v8       6     0.15  2
+    MFOOT  nfet_01v8       10    0.15  2
+    MP2    pfet_01v8       6     0.15  1
     MPE    pfet_01v8       0.42  0.15  1
-    MST    nfet_01v8       8     0.15  2
+    MST    nfet_01v8       8     0.15  1
     MN2    nfet_01v8       4     0.15  1
-    MPO    pfet_01v8       7     0.15  2
-    MNO    nfet_01v8       5     0.15  2
+    MPO    pfet_01v8       7     0.15  1
+    MNO    nfet_01v8       5     0.15  1
     MKP    pfet_01v8       1     0.15  1
     MKN    nfet_01v8       0.6   0.15  1
     MKEN   nfet_01v8       1.2   0.15  2
@@ -41,6 +41,9 @@ set gap_axis 4.0             ;# between the P and N sides of a channel
 set gap_channels 2.0         ;# between the I and Q channels
 
 source layout/procs.tcl
+set nearest_first 0
+set row_top {}
+set rings_up 0
 
 # our own folder, because the core's script clears build/layout of generated device cells
 file mkdir build/layout/moolo_lobuf
@@ -65,8 +68,9 @@ proc mos {name key nets {dir up} {count 0}} {
     return $parts
 }
 
-# poly resistor from net a to net b in series segments, whose ends alternate between the channels
-proc resistor {name generator params a b segments ring {length 0}} {
+# poly resistor from net a to net b in series segments, whose ends alternate between the channels (flip puts
+# a and b on the upper ends)
+proc resistor {name generator params a b segments ring {length 0} {flip 0}} {
     set parts {}
     set from $a
     for {set s 0} {$s < $segments} {incr s} {
@@ -74,15 +78,16 @@ proc resistor {name generator params a b segments ring {length 0}} {
         if {$a eq $b} { set to $a }
         set p $params
         if {$length > 0} { lappend p l [snapped [expr {double($length) / $segments}]] }
-        set ends [expr {$s % 2 == 0 ? [list $from $to] : [list $to $from]}]
+        set ends [expr {($s + $flip) % 2 == 0 ? [list $from $to] : [list $to $from]}]
         lappend parts [list res $name$s sky130_fd_pr__$generator $p [concat $ends [list $ring]] up]
         set from $to
     }
     return $parts
 }
 
-proc mim {name side top bottom} {
-    return [list [list mim $name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side] [list $top $bottom] up]]
+# dir over takes the top plate up to the channel above
+proc mim {name side top bottom {dir up}} {
+    return [list [list mim $name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side] [list $top $bottom] $dir]]
 }
 
 proc part_class {part} {
@@ -133,7 +138,8 @@ proc part_pins {part r} {
             if {$dir eq "up"} {
                 return [list gate $gate {*}$above left $left {*}$below right $right {*}$below ring $ring {*}$below]
             }
-            return [list gate $gate {*}$below left $left {*}$above right $right {*}$above ring $ring {*}$below]
+            set ring_side [expr {$::rings_up ? $above : $below}]
+            return [list gate $gate {*}$below left $left {*}$above right $right {*}$above ring $ring {*}$ring_side]
         }
         res {
             lassign $nets bottom top ring
@@ -141,6 +147,7 @@ proc part_pins {part r} {
         }
         mim {
             lassign $nets top bottom
+            if {$dir eq "over"} { return [list top $top {*}$above bottom $bottom {*}$below] }
             return [list top $top {*}$below bottom $bottom {*}$below]
         }
     }
@@ -148,12 +155,24 @@ proc part_pins {part r} {
 
 # ---------------------------------------------------------------- rows and channels
 
+# part_pins, with the terminals that pin_moves sends to another track ("part,role" to channel and sub)
+set pin_moves [dict create]
+proc moved_pins {part r} {
+    set name [lindex $part 1]
+    set pins {}
+    foreach {role net k sub} [part_pins $part $r] {
+        if {[dict exists $::pin_moves $name,$role]} { lassign [dict get $::pin_moves $name,$role] k sub }
+        lappend pins $role $net $k $sub
+    }
+    return $pins
+}
+
 # Rows of parts from x0 (row r from element r of a list), bottom row first, with a channel of m2 tracks
 # under every row and over the last.
 # Terminals come down or up on m1 (MIM plates on m4) to their track; a net on more than one track gets an
 # m3 riser, at riser_x where given, else as near the middle of its terminals as the other risers, the MIMs and
 # the blocked strips allow. Returns the track heights and spans, the rows and the top.
-proc build {rows order riser_x x0 y0 {blocked {}}} {
+proc build {rows order riser_x x0 y0 {blocked {}} {forced {}}} {
     global riser_pitch
     global pitch
     set nrows [llength $rows]
@@ -161,7 +180,7 @@ proc build {rows order riser_x x0 y0 {blocked {}}} {
     set r 0
     foreach parts $rows {
         foreach part $parts {
-            foreach {role net k sub} [part_pins $part $r] {
+            foreach {role net k sub} [moved_pins $part $r] {
                 if {$net eq ""} { continue }
                 if {[entry_of $order $net] < 0} { error "net $net is not in the track order" }
                 if {![dict exists $slots $k,$sub] || [lsearch [dict get $slots $k,$sub] $net] < 0} {
@@ -180,8 +199,17 @@ proc build {rows order riser_x x0 y0 {blocked {}}} {
         foreach sub {0 1} {
             if {![dict exists $slots $k,$sub]} { continue }
             set nets [lsort -command [list by_order $order] [dict get $slots $k,$sub]]
-            dict set slots $k,$sub $nets
             set last -1
+            if {$sub == 1 && $::nearest_first} {
+                # Upper tracks go in reverse order, so the first nets of the order lie next to both rows.
+                # A net that ends the lower tracks and starts the upper ones keeps one track.
+                set nets [lreverse $nets]
+                if {[dict exists $slots $k,0] && [lindex [dict get $slots $k,0] end] eq [lindex $nets 0]} {
+                    set y [expr {$y - $pitch}]
+                    set last [entry_of $order [lindex $nets 0]]
+                }
+            }
+            dict set slots $k,$sub $nets
             foreach net $nets {
                 # nets listed together in the order share one height, on separate spans
                 set entry [entry_of $order $net]
@@ -214,7 +242,11 @@ proc build {rows order riser_x x0 y0 {blocked {}}} {
             lassign $part kind name generator params nets dir
             set class [part_class $part]
             if {$last ne ""} { set x [expr {$x + [gap $last $class]}] }
-            set d [device $name $generator [snapped $x] $row_y $params]
+            set y $row_y
+            if {[lsearch -exact $::row_top $name] >= 0} {
+                set y [snapped [expr {[lindex [dict get $result row $r] 1] - [lindex [part_size $part] 1]}]]
+            }
+            set d [device $name $generator [snapped $x] $y $params]
             if {$kind eq "mim"} { dict set mims $name 1 }
             set x [dict get $d x2]
             set right [expr {max($right, $x)}]
@@ -225,7 +257,7 @@ proc build {rows order riser_x x0 y0 {blocked {}}} {
                 }
             }
             set last $class
-            foreach {role net k sub} [part_pins $part $r] {
+            foreach {role net k sub} [moved_pins $part $r] {
                 if {$net eq ""} { continue }
                 set ty [dict get $result track $k,$sub,$net]
                 set px [stub $name $d $kind $role $ty]
@@ -259,7 +291,7 @@ proc build {rows order riser_x x0 y0 {blocked {}}} {
     }
     dict for {net keys} $where {
         set riser ""
-        if {[llength $keys] > 1} {
+        if {[llength $keys] > 1 || [lsearch -exact $forced $net] >= 0} {
             set ys {}
             set xs {}
             foreach key $keys {
@@ -339,7 +371,7 @@ proc stub {name d kind role ty} {
                 set r [lindex [dict get $d mimcapcontact] 0]
                 set w 0.6
             } else {
-                set r [lindex [dict get $d via3] 0]
+                set r [lindex [dict get $d via3] end]
                 set w 0.32
             }
             lassign [centre $r] x y
@@ -366,32 +398,33 @@ proc ring_stub {name ty} {
 
 # ---------------------------------------------------------------- one side of a channel (P as drawn)
 
-# Outer edge to the channel axis at x = 0: supply risers outermost, the signal chain from the pair's drain
-# at the inner end out to the first inverter and back in to the output stage. The output's riser runs up
-# the inner edge between two VSS shields and carries on to the top of the block as the output track.
+# Outer edge to the channel axis at x = 0: supply risers outermost, then the resistors and capacitors with the
+# pair's drain at the inner end, and above them one row of transistors in signal order towards the axis. The
+# transistors face their gates down towards the feedback resistor and their drains up, so that every stage
+# node crosses the row once. The output's riser runs up the inner edge between two VSS shields and carries on
+# to the top of the block as the output track.
 set side_rows [list \
     [concat \
-        [resistor RFD res_high_po_0p35 {} VSS VSS $feedback_segments VSS $feedback_l] \
-        [resistor RF res_high_po_0p35 {} GP AP $feedback_segments VSS $feedback_l] \
-        [mim CCD $couple_side VSS VSS] \
-        [mim CC $couple_side GP X] \
+        [resistor RFD res_high_po_0p35 {} VSS VSS $feedback_segments VSS $feedback_l 1] \
+        [resistor RF res_high_po_0p35 {} GP AP $feedback_segments VSS $feedback_l 1] \
+        [mim CCD $couple_side VSS VSS over] \
+        [mim CC $couple_side GP X over] \
         [resistor RL res_high_po_0p69 [list w $load_w l $load_l wmax $load_w] X VDDC 1 VSS]] \
     [concat \
-        [mos MFOOT MFOOT {ENI VSS FOOT VSS} up 2] \
-        [expr {$keepers ? [mos MKEN MKEN {ENI VSS KS VSS} up 1] : {}}] \
-        [mos MN1 MN1 {GP FOOT AP VSS}] \
-        [mos MN2 MN2 {AP VSS ST VSS}] \
-        [mos MST MST {ENI ST B VSS}] \
-        [expr {$keepers ? [mos MKN MKN {BX KS B VSS}] : {}}] \
-        [mos MNO MNO {B VSS OUT VSS}]] \
-    [concat \
-        [mos MP1 MP1 {GP VDDC AP VDDC}] \
-        [mos MP2 MP2 {AP VDDC B VDDC}] \
-        [mos MPE MPE {ENI VDDC B VDDC}] \
-        [expr {$keepers ? [mos MKP MKP {BX VDDC B VDDC}] : {}}] \
-        [mos MPO MPO {B VDDC OUT VDDC}]]]
+        [mos MFOOT MFOOT {ENI VSS FOOT VSS} down 1] \
+        [mos MN1 MN1 {GP FOOT AP VSS} down] \
+        [mos MP1 MP1 {GP VDDC AP VDDC} down] \
+        [mos MN2 MN2 {AP ST VSS VSS} down] \
+        [mos MP2 MP2 {AP VDDC B VDDC} down] \
+        [mos MST MST {ENI ST B VSS} down] \
+        [mos MPE MPE {ENI VDDC B VDDC} down] \
+        [expr {$keepers ? [mos MKEN MKEN {ENI VSS KS VSS} down 1] : {}}] \
+        [expr {$keepers ? [mos MKN MKN {BX KS B VSS} down] : {}}] \
+        [expr {$keepers ? [mos MKP MKP {BX B VDDC VDDC} down] : {}}] \
+        [mos MPO MPO {B VDDC OUT VDDC} down] \
+        [mos MNO MNO {B OUT VSS VSS} down]]]
 # an input and the output of one stage never on neighbouring tracks, to keep Miller capacitance off them
-set side_order {X GP VSS RF_0 VDDC ST FOOT KS OUT B ENI AP BX}
+set side_order {B ST ENI AP VSS BX OUT KS FOOT X RF_0 VDDC GP}
 set apart {{GP AP} {AP B}}
 set side_risers {VSS VDDC ENI}
 
@@ -409,11 +442,25 @@ set device_x [expr {$side_outer + [llength $side_risers] * $riser_pitch + 1.05}]
 
 load moolo_lobuf_side -silent
 snap internal
-# the pair's drains come up at x_drain to the X track
-set x_drain [expr {$inner - 1.0}]
+# the pair's drains come up at x_drain, under the load resistor, to the X track
+set x_drain [expr {$inner - 4.0}]
 set blocked {}
 foreach x [concat [list $x_drain] $shields] { lappend blocked [list [expr {$x - 0.4}] [expr {$x + 0.4}] -1e6 1e6] }
-set side [build $side_rows $side_order $riser_x $device_x 0 $blocked]
+# the rows end at the inner edge, next to the nets that cross the axis
+set row_x {}
+foreach parts $side_rows { lappend row_x [snapped [expr {$device_x + $side_w - [row_width $parts]}]] }
+# short devices whose drains matter more than their gates sit at the top of the row, next to the drain tracks
+set row_top {MFOOT0 MN10 MPE0 MKP0 MKN0 MKEN0}
+# the feedback resistor's AP end goes straight up to the gates' AP track
+dict set pin_moves RF1,top {1 1}
+
+# side tracks: nearest nets first on both faces of a row, and rings tied above
+set nearest_first 1
+set rings_up 1
+set side [build $side_rows $side_order $riser_x $row_x 0 $blocked {ENI OUT}]
+set nearest_first 0
+set rings_up 0
+set pin_moves [dict create]
 set side_top [dict get $side top]
 
 # supplies and the enable down to the cell's foot, the output and its shields up to its top
@@ -423,15 +470,15 @@ foreach net {VSS VDDC ENI} {
 }
 lassign [dict get $side riser OUT] x y1 y2
 vwire metal3 $x $y1 $side_top 0.3
-set shield_y [dict get $side track 1,1,VSS]
-hwire metal2 [lindex [dict get $side span 1,1,VSS] 1] [lindex $shields 0] $shield_y 0.3
+set shield_y [dict get $side track 2,0,VSS]
+hwire metal2 [lindex [dict get $side span 2,0,VSS] 1] [lindex $shields 0] $shield_y 0.3
 foreach x $shields {
     vwire metal3 $x [expr {$shield_y - 0.25}] $side_top 0.3
     contact 2 $x $shield_y
 }
 
 # nets that the channel joins across the axis run to the side's inner edge
-foreach key [concat {1,1,FOOT} [expr {$keepers ? {1,1,KS 3,0,B 3,0,BX} : {}}]] {
+foreach key [concat {2,0,FOOT} [expr {$keepers ? {2,0,KS 1,1,B 1,1,BX} : {}}]] {
     lassign [dict get $side span $key] a b
     hwire metal2 $b $cross_x [dict get $side track $key] 0.3
 }
@@ -514,14 +561,14 @@ contact 2 0 $ty
 vwire metal3 0 0 $ty 0.3
 
 # FOOT and KS straight across the axis
-foreach key [concat {1,1,FOOT} [expr {$keepers ? {1,1,KS} : {}}]] {
+foreach key [concat {2,0,FOOT} [expr {$keepers ? {2,0,KS} : {}}]] {
     hwire metal2 $cross_x [expr {-$cross_x}] [expr {$side_y + [dict get $side track $key]}] 0.3
 }
 
 # Keepers: each side's B to the other's BX. One crossing runs on m2 and m3, its mirror on m2 and m4.
 if {$keepers} {
-    set yb [expr {$side_y + [dict get $side track 3,0,B]}]
-    set yx [expr {$side_y + [dict get $side track 3,0,BX]}]
+    set yb [expr {$side_y + [dict get $side track 1,1,B]}]
+    set yx [expr {$side_y + [dict get $side track 1,1,BX]}]
     set xc 0.6
     set xe $cross_x
     hwire metal2 $xe -$xc $yb 0.3
