@@ -125,7 +125,7 @@ The drawn core, 42,272 um2 (layout/plot_layout.py from the GDS of ``make layout`
 
 .. image:: moolo_lobuf_layout.png
 
-The drawn LO buffers, 19,615 um2, with I on the left and Q on the right, each the mirror image of
+The drawn LO buffers, 18,926 um2, with I on the left and Q on the right, each the mirror image of
 the other (layout/moolo_lobuf.tcl). They pass DRC and LVS, but their wiring is still too heavy for
 the macro, which simulates them as their schematic (see ``signoff/pending``).
 
