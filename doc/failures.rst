@@ -29,6 +29,15 @@ Quadrature and duty over mismatch, second round (review findings R4-1 and R4-2)
      1.28 to 0.97 deg at ss_cold, but the worst grew to 3.45 deg there and the buffers drew
      75 uA more, so this was not kept.
 
+  8. Latch loads of four times the area at the same ratio (3.2 by 5 um) in the drawn core, in a
+     copy of the tree: the latches' share fell from sigma 1.75 to 2.21 deg to 0.71 to 0.94 deg at
+     ss_hot and to 0.64 to 0.80 deg at ss_cold, but the buffers' share no longer ran against it, so
+     the worst stayed at 3.10 deg (ss_hot) and 3.47 deg (ss_cold), both in sample 6, though the
+     steps' sigma fell (at ss_hot from 1.23 to 1.50 deg to 0.71 to 1.11 deg). The larger loads also
+     raised the tank's amplitude at ss_hot from 0.31 to 0.36 V, which moves every core bench that
+     was not re-run, so this was not kept. The core's DRC then showed only the varactors' known
+     licon.16 mark. It is the first thing to take up again, together with the buffers' own share.
+
   What is left at ss_cold is the I/Q error of the pairs (``iq_err_deg`` sigma 1.39 deg, worst
   -2.93 deg). The split of attempt 6 there: the latches' crossings sigma 1.40 to 1.75 deg (worst
   4.14 deg), the buffers' share sigma 1.53 to 1.59 deg, running partly against the latches'.
