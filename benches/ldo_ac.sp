@@ -138,7 +138,9 @@ if $?loop_seeded
   wrdata loop_load.txt tv_load_re tv_load_im ti_load_re ti_load_im
   wrdata loop_core.txt tv_core_re tv_core_im ti_core_re ti_core_im
 else
-  tran 5n $&t_settle $&t_keep uic
+  * The step limit is given, because ngspice would otherwise cap the step at a fiftieth of the
+  * kept 2 ns (40 ps) through the whole microsecond.
+  tran 5n $&t_settle $&t_keep 1n uic
   write settle.raw
 end
 rusage

@@ -38,18 +38,18 @@ RIPPLE_V = 0.02
 RIPPLE_HZ = 1e6
 TIME_STEP = 1e-15
 
-# The tank settles within 5 ns of the kick, so every case is read over the same 12 ns (about 20 LO cycles).
-TANK_RUN = 18e-9
-TANK_WINDOW = (6e-9, 18e-9)
+# The tank settles within 5 ns of the kick, so every case is read over the same 6 ns (about 9 LO cycles).
+TANK_RUN = 12e-9
+TANK_WINDOW = (6e-9, 12e-9)
 MIN_TANK = 0.05
-START_RUN = 100e-9
+START_RUN = 80e-9
 # the start's own steady amplitude, with VB_FAST still high
 START_STEADY = 5e-9
 LDO_ENABLE = 20e-9
 LDO_RUN = 620e-9
 # The LDO takes up the step in the rail's current after the kick to within about 1 mV in 50 ns.
-LO_RUN = 80e-9
-LO_WINDOW = (50e-9, 80e-9)
+LO_RUN = 70e-9
+LO_WINDOW = (50e-9, 70e-9)
 
 TANK_COLUMNS = ["g1", "g2", "ip", "in", "vddc", "ivddc"]
 BANK_NODE = re.compile(r"xcore\.(nb|sw|xa|xb)\d+$")

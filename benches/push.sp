@@ -7,7 +7,7 @@ moolo push: LO frequency at VIN 3.0 and 3.6 V, each from its own settled operati
 .param rdrive=1k
 .param kick=2m
 .param tkick=1n
-.param tstop=150n
+.param tstop=115n
 .param code=64
 .csparam tstop={tstop}
 
@@ -110,28 +110,28 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Code search at 3.0 V: the tank's period over 30 cycles at codes 64 and 192, the code on the line through
+* Code search at 3.0 V: the tank's period over 10 cycles at codes 64 and 192, the code on the line through
 * 1/f^2 that puts the LO at 1575.42 MHz, then once more through that code and the nearer of the two.
 * Plots are dropped between runs, so the squared periods are kept as variables.
 alterparam code = 64
 reset
 save v(xdut.g1) v(xdut.g2)
-tran 5p 20n 0 5p
+tran 5p 12n 0 5p
 let tank = v(xdut.g1) - v(xdut.g2)
 meas tran find_start when tank=0 rise=1 td=7n
-meas tran find_stop when tank=0 rise=31 td=7n
-let y_now = ((find_stop - find_start)/30)^2
+meas tran find_stop when tank=0 rise=11 td=7n
+let y_now = ((find_stop - find_start)/10)^2
 set y_a = $&y_now
 setplot const
 destroy tran1
 alterparam code = 192
 reset
 save v(xdut.g1) v(xdut.g2)
-tran 5p 20n 0 5p
+tran 5p 12n 0 5p
 let tank = v(xdut.g1) - v(xdut.g2)
 meas tran find_start when tank=0 rise=1 td=7n
-meas tran find_stop when tank=0 rise=31 td=7n
-let y_now = ((find_stop - find_start)/30)^2
+meas tran find_stop when tank=0 rise=11 td=7n
+let y_now = ((find_stop - find_start)/10)^2
 set y_b = $&y_now
 setplot const
 destroy tran1
@@ -142,11 +142,11 @@ if (code_pick ne 64) & (code_pick ne 192)
   alterparam code = $&code_pick
 reset
 save v(xdut.g1) v(xdut.g2)
-tran 5p 20n 0 5p
+tran 5p 12n 0 5p
 let tank = v(xdut.g1) - v(xdut.g2)
 meas tran find_start when tank=0 rise=1 td=7n
-meas tran find_stop when tank=0 rise=31 td=7n
-let y_now = ((find_stop - find_start)/30)^2
+meas tran find_stop when tank=0 rise=11 td=7n
+let y_now = ((find_stop - find_start)/10)^2
   set y_c = $&y_now
   setplot const
   destroy tran1

@@ -13,8 +13,8 @@ COLUMNS = ["vddc", "vb", "vref", "g1", "g2", "lo_p", "lo_n", "ivin"]
 RUNS = {"3v0": "push_3v0.txt", "3v6": "push_3v6.txt"}
 
 # The kick leaves a small load step on VDDC; the window starts once the LDO has taken it up.
-WINDOW_START = 100e-9
-LO_CYCLES = 64
+WINDOW_START = 90e-9
+LO_CYCLES = 32
 TANK_MIN_V = 0.1
 
 # At 30 MHz/V, 0.3 mV of VDDC moves the LO by 9 kHz, against a 500 kHz limit.
@@ -34,7 +34,7 @@ def lo_frequency(t, tank_diff, lo_diff, start, cycles):
     """LO frequency over `cycles` whole LO periods from the first LO edge after start, and that window.
 
     The periods are counted on the tank, two to an LO period: its sine crosses zero with a slope
-    that a 10 ps grid follows closely, while the LO's sharp edges scatter a 64-cycle count by
+    that a 10 ps grid follows closely, while the LO's sharp edges scatter a 32-cycle count by
     several kHz. tank_lock makes sure the LO really runs at half the tank over the window.
     """
     first = rising_after(t, lo_diff, start, 0, "LO")[0]

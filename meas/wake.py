@@ -141,8 +141,7 @@ def figures(folder, vddl, latencies):
     found["f_settled_mhz"] = steady["f_lo"] / 1e6
     found["tank_settled_v"] = steady["tank_amplitude"]
 
-    settled = top.run_settled(folder, top.seeded_deck(folder, voltages, t, end=pulse), flag="wake_settled",
-                              result_name="wake_op.raw")
+    settled = top.settled_point(folder, voltages, t, end=pulse, flag="wake_settled", result_name="wake_op.raw")
     for name in ("vddc", "vb"):
         found[f"{name}_settled_v"] = settled[name]
         found[f"{name}_steady_err_pct"] = 100 * (float(np.mean(s[name][(t >= pulse - STEADY_WINDOW) & (t <= pulse)]))

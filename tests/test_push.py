@@ -5,7 +5,7 @@ from meas import push
 from meas.waves import MeasureError
 
 STEP = 10e-12
-STOP = 150e-9
+STOP = 115e-9
 
 
 def run(f_lo, f_tank=None, vddc=1.8, vref=1.5, vb=0.76, vddc_slope=0.0, tank_amplitude=0.5):
@@ -61,13 +61,13 @@ def test_silent_tank_fails():
 
 
 def test_moving_rail_fails():
-    # 1 mV over the 40 ns window
+    # 1 mV in 40 ns, half of it across the 20 ns window
     with pytest.raises(MeasureError, match="VDDC moves"):
         push.measure(run(1575.0e6, vddc_slope=1e-3 / 40e-9), run(1575.0e6))
 
 
 def test_short_run_fails():
-    short = {name: wave[:12000] for name, wave in run(1575.0e6).items()}
+    short = {name: wave[:10000] for name, wave in run(1575.0e6).items()}
     with pytest.raises(MeasureError, match="crossings after"):
         push.measure(short, run(1575.0e6))
 
