@@ -114,7 +114,7 @@ alterparam code = $&code_pick
 reset
 
 save v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf) i(vsup) v(ip) v(in) v(qp) v(qn)
-tran 1p $&tstop 0 3p
+tran 1p $&tstop 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata quad.txt v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf) i(vsup)
