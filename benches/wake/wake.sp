@@ -102,6 +102,10 @@ Cwire_qn lo_qn 0 15f
 .nodeset v(xdut.xldo.ntail)=0 v(xdut.xldo.nt)=0
 .option gminsteps=0
 
+* A relative tolerance of 2e-3 takes 12 to 18 % off the run and moves the LO at LO_READY by
+* under 30 kHz (ss_cold and ss_hot).
+.option reltol=2e-3
+
 .save v(refclk) v(pd) v(lo_ready) v(done) i(vvin)
 
 * nets of every device, for the stress check
