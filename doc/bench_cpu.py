@@ -3,7 +3,8 @@
 Usage: python3 doc/bench_cpu.py build/signoff/moolo [build/signoff/moolo_lobuf ...]
 
 A run's time is the cpu_s or elapsed_s figure that the bench prints; a plain deck that prints
-neither counts ngspice's own analysis time. A run folder with no time at all is an error.
+neither counts ngspice's own analysis time, or its elapsed time where the deck asks for that.
+A run folder with no time at all is an error.
 """
 
 import re
@@ -12,11 +13,12 @@ from pathlib import Path
 
 PRINTED = re.compile(r"^(cpu_s|elapsed_s)\s*=\s*(\S+)", re.MULTILINE)
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
+ELAPSED = re.compile(r"Total elapsed time \(seconds\) = (\S+)")
 
 
 def run_seconds(folder):
     """Seconds that one run folder's logs print; ValueError if they print none."""
-    for name in ("post.log", "run.log"):
+    for name in ("post.log", "command.log", "run.log"):
         path = folder / name
         if path.exists():
             found = PRINTED.findall(path.read_text(errors="replace"))
@@ -24,9 +26,11 @@ def run_seconds(folder):
                 return float(found[-1][1])
     path = folder / "run.log"
     if path.exists():
-        found = ANALYSIS.findall(path.read_text(errors="replace"))
-        if found:
-            return sum(float(value) for value in found)
+        text = path.read_text(errors="replace")
+        for pattern in (ANALYSIS, ELAPSED):
+            found = pattern.findall(text)
+            if found:
+                return sum(float(value) for value in found)
     raise ValueError(f"{folder}: no printed time")
 
 

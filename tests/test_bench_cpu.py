@@ -34,6 +34,15 @@ def test_plain_deck_adds_its_analyses(tmp_path):
     assert bench_cpu.bench_minutes(tmp_path)["lobuf"]["ff_cold"] == pytest.approx(0.2)
 
 
+def test_deck_with_elapsed_time_only(tmp_path):
+    run_folder(tmp_path, "ldo", "tt", log="vddc_settled_v = 1.8\nTotal elapsed time (seconds) = 90 \n")
+    run_folder(tmp_path, "flow", "tt", post=None)
+    (tmp_path / "spec" / "flow" / "tt" / "command.log").write_text("route_violations = 0\ncpu_s = 120\n")
+    table = bench_cpu.bench_minutes(tmp_path)
+    assert table["ldo"]["tt"] == pytest.approx(1.5)
+    assert table["flow"]["tt"] == pytest.approx(2.0)
+
+
 def test_run_without_time_fails(tmp_path):
     run_folder(tmp_path, "ldo", "tt", log="vddc_settled_v = 1.8\n")
     with pytest.raises(ValueError, match="no printed time"):
