@@ -34,9 +34,13 @@ def run_seconds(folder):
     raise ValueError(f"{folder}: no printed time")
 
 
+CORNER = re.compile(r"^(tt|[sf][sf]_(cold|hot))(_|$)")
+
+
 def corner_of(run):
-    """tt_sample_12 -> tt; ss_hot_split_1.0 -> ss_hot; a run folder's corner."""
-    return re.split(r"_sample_|_split_", run)[0]
+    """tt_sample_12 -> tt; ss_hot_split_1.0 and ss_hot_iload_7m -> ss_hot; a run folder's corner."""
+    match = CORNER.match(run)
+    return match.group(1) if match else re.split(r"_sample_|_split_", run)[0]
 
 
 def bench_minutes(config_folder):

@@ -23,9 +23,12 @@ def test_printed_time_wins_over_analysis_time(tmp_path):
     run_folder(tmp_path, "quad", "tt_sample_1", post="elapsed_s = 30\n")
     run_folder(tmp_path, "quad", "tt_sample_2", post="elapsed_s = 90\n")
     run_folder(tmp_path, "quad", "ss_hot_split_1.0", post="elapsed_s = 60\n")
+    run_folder(tmp_path, "ldo_ac", "ff_cold", post="elapsed_s = 6\n")
+    run_folder(tmp_path, "ldo_ac", "ff_cold_iload_7m", post="elapsed_s = 54\n")
     table = bench_cpu.bench_minutes(tmp_path)
     assert table["top"] == {"tt": pytest.approx(4.0)}
     assert table["quad"] == {"tt": pytest.approx(2.0), "ss_hot": pytest.approx(1.0)}
+    assert table["ldo_ac"] == {"ff_cold": pytest.approx(1.0)}
 
 
 def test_plain_deck_adds_its_analyses(tmp_path):
