@@ -46,6 +46,37 @@ Quadrature and duty over mismatch, second round (review findings R4-1 and R4-2)
   paid for from the output stage. quad_phase_mismatch stays in ``signoff/pending`` with these
   figures.
 
+Drawn LO buffers: wiring load
+  The first drawing of moolo_lobuf (separate N and P rows a side, every net through risers at the
+  block's edge) put 15 to 24 fF of wiring on each stage node: the extracted buffers ran at 349 ps
+  of delay, then 258 ps after local risers and a chain order, against 155 ps for the schematic,
+  drew 2.66 mA against 1.96 mA and gave 54 % duty at tt (``signoff sim`` of the drawn
+  configuration's lobuf bench). One row a side in signal order, gates and drains on opposite
+  faces, brought AP to 9.7 fF, BP to 16.1 fF and the outputs to 8.3 fF, 218 ps and 2.41 mA.
+  Not fixed: a device and a guard ring per finger, with an m1 stub and an m2 track per terminal,
+  bottom out near 10 to 16 fF a node, so the macro still simulates the buffers' schematic.
+  On the way: LVS shorted the two tails through an off-centre tail row, and did not drop pair
+  dummies with drain and source on TAIL until they were tied wholly to VSS; DRC marked m3 and m4
+  widths where a wire ended on the centre line of the one it met, capm.2b_a and capm.11 where
+  risers came near the MIM plates, and m3.2 where one net took two adjacent tracks. Each was
+  mended in the script.
+
+Settled point overflowing the varactor model
+  With the keepers in the buffers, top at ff_cold stopped in its settled operating point with
+  "out of range for cosh" in the varactor's source: Newton from the run's 2 ns means failed, and
+  source stepping threw a varactor node past the kit's cosh. Seeds averaged over 4 ns converged
+  at once. Fix: top and wake try seeds averaged over 2, 4 and 8 ns in turn and fail only if all
+  three fail.
+
+Shorter bench runs
+  ldo_ac's settling transient kept only its last 2 ns, so ngspice limited every step to 40 ps for
+  the whole microsecond; an explicit 1 ns limit took its runs from about 60 s to 5 s with the
+  same margins. KLU in push sent the operating point to the cosh overflow, and a 20 ps step limit
+  in the model's start runs diverged (a gate at -105 V), so both were left as they were. In wake,
+  a 15 ps step limit saved 2 %, a shorter steady stretch moved the reference LO of
+  wake_lo_at_ready because VB's filter is still settling, and trtol of 14 changed nothing; a
+  relative tolerance of 2e-3 (kept) saved 12 to 18 %.
+
 Detector output above VDDL
   AMP_OK rose to 1.81 to 2.15 V for about 2.5 ns after EN fell, and past both rails at every
   release (up to 128.8 % of VDDL at ss_cold) and trip (down to -0.39 V), at every corner and
