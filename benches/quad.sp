@@ -113,7 +113,10 @@ echo "code = $&code_pick"
 alterparam code = $&code_pick
 reset
 
-save v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf) i(vsup) v(ip) v(in) v(qp) v(qn)
+save v(vddc) v(vb) v(g1) v(g2) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vbuf) i(vsup)
+if split > 0
+  save v(ip) v(in) v(qp) v(qn)
+end
 tran 1p $&tstop 0 5p
 set wr_singlescale
 set wr_vecnames

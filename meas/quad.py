@@ -31,11 +31,11 @@ MIN_TANK_V = 0.1
 SETTLED = 0.02
 
 
-def read_table(path):
-    """The bench's wrdata table as {name: array}, or MeasureError if it is missing or garbled.
+def read_table(path, columns=COLUMNS):
+    """A wrdata table of the bench as {name: array}, or MeasureError if it is missing or garbled.
 
-    The header must name exactly the vectors in COLUMNS, in order, so that a reordered wrdata
-    line cannot swap I and Q unnoticed.
+    columns maps each name to its vector. The header must name exactly those vectors, in order,
+    so that a reordered wrdata line cannot swap I and Q unnoticed.
     """
     path = Path(path)
     try:
@@ -45,7 +45,7 @@ def read_table(path):
     if not lines:
         raise MeasureError(f"{path}: empty")
     header = lines[0].split()
-    expected = ["time", *COLUMNS.values()]
+    expected = ["time", *columns.values()]
     if header != expected:
         raise MeasureError(f"{path}: columns {header} are not {expected}")
     try:
@@ -56,9 +56,9 @@ def read_table(path):
         raise MeasureError(f"{path}: expected {len(expected)} columns and two rows or more, found {table.shape}")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: NaN or infinite samples")
-    columns = {"time": table[:, 0]}
-    columns.update({name: table[:, number + 1] for number, name in enumerate(COLUMNS)})
-    return columns
+    found = {"time": table[:, 0]}
+    found.update({name: table[:, number + 1] for number, name in enumerate(columns)})
+    return found
 
 
 def measure(table, window=WINDOW):
@@ -119,28 +119,8 @@ def measure(table, window=WINDOW):
     return figures
 
 
-SPLIT_COLUMNS = ("ip", "in", "qp", "qn")
-
-
-def read_split(path):
-    """The latch outputs that the bench writes with split=1, as {name: array}."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror or error}") from None
-    expected = ["time", *(f"v({name})" for name in SPLIT_COLUMNS)]
-    if not lines or lines[0].split() != expected:
-        raise MeasureError(f"{path}: columns are not {expected}")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != len(expected) or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: garbled, shape {table.shape}")
-    columns = {"time": table[:, 0]}
-    columns.update({name: table[:, number + 1] for number, name in enumerate(SPLIT_COLUMNS)})
-    return columns
+# latch outputs, written with split=1
+SPLIT_COLUMNS = {name: f"v({name})" for name in ("ip", "in", "qp", "qn")}
 
 
 def latch_split(latches, figures, window=WINDOW):
@@ -168,7 +148,7 @@ def latch_split(latches, figures, window=WINDOW):
 def produce(folder):
     figures = measure(read_table(folder / "quad.txt"))
     if (folder / "quad_split.txt").exists():
-        figures.update(latch_split(read_split(folder / "quad_split.txt"), figures))
+        figures.update(latch_split(read_table(folder / "quad_split.txt", SPLIT_COLUMNS), figures))
     return figures
 
 

@@ -102,7 +102,7 @@ def lo_figures(t, signals, start, stop):
     steps = phase_steps(edges, 1 / lock["f_lo"])
     order = {f"step_{name[3:]}_deg": step for name, step in zip(FIRING_ORDER[1:], steps)}
     order["step_err_deg"] = max(abs(step - 90.0 * (number + 1)) for number, step in enumerate(steps))
-    return {**order,"f_lo_mhz": lock["f_lo"] / 1e6, "f_tank_ghz": lock["f_tank"] / 1e9, "tank_amplitude_v": lock["tank_amplitude"],
+    return {**order, "f_lo_mhz": lock["f_lo"] / 1e6, "f_tank_ghz": lock["f_tank"] / 1e9, "tank_amplitude_v": lock["tank_amplitude"],
             "swing_pct": swings[least], "swing_output": least, "ivin_ma": 1e3 * average(t, signals["ivin"], first, last),
             "lo_cycles": round((last - first) * lock["f_lo"])}
 
