@@ -43,9 +43,9 @@ Cw2 lo_in 0 15f
 Cw3 lo_qp 0 15f
 Cw4 lo_qn 0 15f
 
-* The operating point is balanced, so a 1 mA, 100 ps pulse into the gates kicks the
-* differential mode (about 50 mV) at the start of every run.
-Ikick g1 g2 pulse(0 1m 100p 10p 10p 100p 1)
+* The operating point is balanced, so a 3 mA, 100 ps pulse into the gates kicks the
+* differential mode (about 150 mV) at the start of every run, and 30 ns reach a steady LO.
+Ikick g1 g2 pulse(0 3m 100p 10p 10p 100p 1)
 
 .control
 set num_threads=1
@@ -67,7 +67,7 @@ foreach name c0_v0 c0_v18 c127_v0 c127_v18 c128_v0 c128_v18 c255_v0 c255_v18 c12
   alterparam b7 = $&b7_now
   alterparam vctrl = $&ctrl_now
   reset
-  tran 10p 40n 0 10p
+  tran 10p 30n 0 10p
   wrdata wave_$name v(g1) v(g2) v(ip) v(in)
   if keep_now > 0
     write raw_$name

@@ -20,8 +20,11 @@ VIN                     supply     3.0 to 3.6 V    shared with the chip's logic
 VDDL                    supply     1.6 to 1.95 V   logic supply of the sequencer; PD must be high
                                                    while it ramps
 VSS                     ground
-IBIAS                   input      10 uA in        off in power-down; the pin then rests at the
-                                                   generator's compliance (2.7 to 3.5 V)
+IBIAS                   input      10 uA in        from a generator that tracks the kit's
+                                                   res_high_po, with 0.5 pF at the pin (see
+                                                   Operation); off in power-down, when the pin
+                                                   rests at the generator's compliance (2.7 to
+                                                   3.5 V)
 REFCLK                  input      VDDL CMOS       16.368 MHz while PD is low
 PD                      input      VDDL CMOS       high powers every analog block down
 CODE[7:0]               input      VDDL CMOS       a 1 adds that bit's bank capacitance
@@ -54,6 +57,14 @@ their drain supply, so a PD pulse from steady state restarts it cleanly. Every r
 signal is a 5 V device, because VDDL reaches 1.95 V, the 1.8 V devices' rating, and every 5 V nfet
 that sits fully on is at least 2 um long, so the kit's noise model stays positive in .noise.
 
+The LDO's reference is a copy of IBIAS across an on-chip res_high_po, buffered and filtered, and
+the loop holds VDDC at about 1.19 times it, so VDDC is IBIAS times an on-chip res_high_po. IBIAS must
+therefore come from a generator that tracks the kit's res_high_po, as the benches' generator does
+(1.2 V over 365 squares of 1 um res_high_po). A constant current would carry the resistor's whole
+process and temperature spread into VDDC. The start-up figures also assume the generator's 0.5 pF
+at the pin, resting about 0.2 V below VIN in power-down, because that charge starts the reference
+when EN_LDO rises: more capacitance overshoots VDDC at wake-up, and much less delays it.
+
 Each LO buffer takes one latch pair into a CML stage, couples its two outputs through MIM
 capacitors into self-biased inverters, and drives the mixer through a gated second stage and an
 output inverter. Weak cross-coupled keepers between the two second-stage nodes tie the P and N
@@ -64,7 +75,13 @@ low and the buffers draw only leakage (at most 0.9 uA, at ff_hot, block bench). 
 drivers (7/5 um) and the CML tails (17 fingers) were trimmed to pay for them.
 
 In power-down the LDO disconnects the IBIAS input, and the pin rests at the generator's compliance.
-The whole macro then draws well under a nanoampere from VIN and IBIAS together.
+While the pin rests no higher than VIN, the whole macro draws well under a nanoampere from VIN and
+IBIAS together (pd). A pin that rests above VIN lifts the source of the IBIAS switch above its gate,
+and the switch then passes current from the pin. With the generator on a 3.7 V supply, so that the
+pin rests at 3.38 V against a VIN of 3.0 V, that current is 12 nA at ff_hot and 1.2 nA at ss_hot,
+within the 2 uA limit (``signoff sim`` of a copy of the pd bench with that supply, outside CI).
+A generator whose compliance reaches about 0.8 V above VIN, beyond the 3.5 V of the Ports table,
+would push its whole current through the switch (10.9 uA at ff_hot with a 4.3 V supply).
 
 Figures
 -------
@@ -126,8 +143,13 @@ The drawn core, 42,272 um2 (layout/plot_layout.py from the GDS of ``make layout`
 .. image:: moolo_lobuf_layout.png
 
 The drawn LO buffers, 18,926 um2, with I on the left and Q on the right, each the mirror image of
-the other (layout/moolo_lobuf.tcl). They pass DRC and LVS, but their wiring is still too heavy for
-the macro, which simulates them as their schematic (see ``signoff/pending``).
+the other (layout/moolo_lobuf.tcl). They pass DRC and LVS, but they are not for use in the macro
+until they are redrawn, and the macro simulates them as their schematic (see ``signoff/pending``). Their
+wiring costs 0.45 mA more than the schematic at tt, and their outputs rise slower than they fall,
+so they also miss the duty row at the slow corner: in their own block bench, from latch-like
+quadrature sources, each output's duty is 55.05 to 55.07 % at ss_cold (VDDC 1.746 V) and 52.04 % at
+tt, against 50 +- 2 %, where the schematic gives 51.64 % at ss_cold with VDDC at 1.8 V
+(``signoff sim`` of signoff/moolo_lobuf.toml and of the schematic's lobuf bench, nominal).
 
 Quadrature over mismatch
 ------------------------
@@ -148,6 +170,14 @@ I/Q error of the pairs              1.85     2.93     2.02     1.54     1.35
 Skew within the I pair              2.26     3.50     2.67     1.58     1.37
 Skew within the Q pair              1.45     2.31     1.85     1.09     0.92
 ==================================  =======  =======  =======  =======  =======
+
+quad_ldo runs the same measurement with VDDC and NBIAS from the LDO, the enable shifters and the
+detector in place and IBIAS from the generator, so the rail's own spread over mismatch is in the
+duty. VDDC is the IBIAS copy times the LDO's resistor, and its two mirrors spread it with a sigma
+of 63 mV at ss_hot, against which the duty falls 4.8 % per volt. Over the 30 samples at ss_hot the
+highest duty is 52.35 % against 52 % (``signoff sim`` of quad_ldo), and the row stays in
+``signoff/pending``. quad_ldo holds the bank code that the search finds at ss_hot (76) and fails a
+run whose LO is more than 1 % from 1575.42 MHz, so it serves that corner only.
 
 Start-up and current
 --------------------

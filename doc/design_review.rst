@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed twice before design work (DR1 to DR13, then R2-1 to R2-3), the first
 landing was reviewed with simulations (L1 to L10), and so were the first whole cut (R3-1 to R3-6)
-and the drawn core (R4-1 to R4-7), followed by a review of the plan for the drawn buffers (P4-1 to P4-5). Each row names the fix in the design and the
+and the drawn core (R4-1 to R4-7), followed by a review of the plan for the drawn buffers (P4-1 to P4-5) and later findings (F1, F2). Each row names the fix in the design and the
 bench or run that covers it, or says plainly that none does yet. "Sign-off bench" means a bench of
 ``signoff/moolo.toml`` that ``signoff run`` runs at every corner; "block bench" means a bench run
 with ``signoff sim`` while designing, outside CI. Rows of our own configuration are called project
@@ -206,4 +206,18 @@ P4-4   the drawn buffers' own deck runs them from   both decks stop with an erro
 P4-5   top measures the steps of the four outputs'  project row lo_order at every corner (top); the buffer
        rising edges in the product's wiring         fault stays in the buffers' schematic, which the macro
                                                     still simulates, and fails on buffer_quadrature
+=====  ===========================================  ============================================================
+
+Later findings
+--------------
+
+=====  ===========================================  ============================================================
+Item   Fix in the design                            Test or run
+=====  ===========================================  ============================================================
+F1     none kept yet: larger LDO mirrors narrowed   project rows duty_high_ldo_mismatch and duty_low_ldo_mismatch
+       the rail but slowed the LDO's start          (quad_ldo, 30 samples at ss_hot); listed in
+                                                    ``signoff/pending``
+F2     the datasheet names the IBIAS generator,     reading; the pd figures with the pin above VIN are from a
+       the drawn buffers' duty and the pin's rest   copy of the pd bench, outside CI
+       for the power-down figure
 =====  ===========================================  ============================================================

@@ -8,6 +8,36 @@ core was its schematic or its extraction; from "LO moving after LO_READY" down t
 binning" on come from the first landing, whose development decks ran under the kit's classic
 ``.lib``; their figures are kept as history and are superseded by the entries above.
 
+LO duty over mismatch with VDDC from the LDO
+  With VDDC from the LDO and IBIAS from the generator, mismatch on every device, the highest duty
+  at ss_hot reached 52.35 % over the 30 samples (5 over 52 %), while quad, whose rail is a bench
+  source at 1.8 V, gave 51.94 %. Cause: VDDC is the IBIAS copy times the LDO's resistor, and the
+  two mirrors on that path (M3 to M9 and M11 to M14, 10 and 16 um2 a device) spread it from 1.674
+  to 1.897 V (sigma 63 mV), against which the duty falls 4.8 % per volt; the four outputs' own
+  mismatch adds sigma 0.21 % around that line. Both mirrors count about equally: with either one
+  made 16 times larger the rail's sigma fell to 39 or 43 mV, with both to 17 mV (an LDO operating
+  point over the same seeds, ss_hot). quad_ldo now shows the fault as project rows at ss_hot.
+
+  1. Both mirrors four times larger at the same W/L (M3, M9 10/4 um, M11, M14 16/4 um) and the
+     detector's NBIAS copy with them: the rail's sigma fell to 33 mV (1.724 to 1.840 V) and the
+     highest duty to 52.115 % (1 over), but the larger gates slowed the LDO's start at ss_hot from
+     199 to 226 ns (LDO block bench), and wake then missed two rows: device stress 104.6 to
+     107.8 % at every corner (the detector mirror's pfet in the bias block at the restart) and
+     the LO at LO_READY 1.31 MHz off at ss_hot. Not kept.
+  2. Nine times larger at the same W/L: sigma 21.5 mV, but the LDO no longer started at ss_cold
+     or ss_hot within 13 us (LDO block bench). Not kept.
+
+  A fit to the 30 samples gives about 52.1 % for the worst even at the sigma of attempt 2, so
+  the rail alone does not bring the row in; the outputs' own duty spread has to come down too.
+
+  Making the bench: with the rail free, Newton from scratch, and gmin or source stepping after
+  it, threw VDDC far enough to overflow the varactors' cosh in 9 to 16 of 30 samples, even with
+  every LDO net seeded. The first run now settles the circuit in a transient and writes every
+  net; a second ngspice starts its operating point from those nets, with the bank's nets from the
+  code, and fell back to stepping in none of 83 runs. The transient with 100 ns steps still
+  overflowed in 7 of 30 samples at ff_cold; 20 ns steps ran the first eight samples there cleanly
+  (ff_cold is not a corner of the rows). KLU would not take the seeds.
+
 Quadrature and duty over mismatch, second round (review findings R4-1 and R4-2)
   On the drawn core at ss_hot the 30 seeds gave 3.96 deg and a highest duty of 52.017 %
   (baseline ``signoff sim`` of quad, this round's first run). The latches' differential

@@ -9,13 +9,13 @@ from .waves import MeasureError
 
 
 def run(bench, produce):
-    """Prints the figures that produce(folder) returns, plus the run's elapsed time; the exit status."""
+    """Prints the figures that produce(folder) returns, plus the run's elapsed time unless they give it; the exit status."""
     folder = os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
         figures = produce(Path(folder))
-        figures["elapsed_s"] = elapsed_seconds(Path(folder) / "run.log")
+        figures.setdefault("elapsed_s", elapsed_seconds(Path(folder) / "run.log"))
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

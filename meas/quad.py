@@ -1,11 +1,12 @@
 """Quadrature bench: lock check, then phase error and duty of the four LO outputs."""
 
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import osc, post, waves
+from . import osc, post, raw, runs, waves
 from .waves import MeasureError
 
 # wrdata columns of benches/quad.sp, after the time scale
@@ -152,9 +153,83 @@ def produce(folder):
     return figures
 
 
-def main():
+SEED = re.compile(r"^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)\s*$", re.I)
+SEEDED_MINUTES = 10
+
+# the seeded bench keeps its own code, so its LO must still be near L1
+GPS_L1_MHZ = 1575.42
+FIXED_CODE_TOLERANCE = 0.01
+
+
+def read_seeds(path):
+    """{net: volts} from the wrnodev file of the first run; MeasureError if it is missing, empty or garbled."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from None
+    seeds = {}
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = SEED.match(line)
+        if not found:
+            raise MeasureError(f"{path}: unread line {line!r}")
+        try:
+            seeds[found.group(1)] = float(found.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}: bad value in {line!r}") from None
+    if not seeds:
+        raise MeasureError(f"{path}: no seeds")
+    return seeds
+
+
+NODESET = re.compile(r"v\(([^)]+)\)\s*=", re.I)
+
+
+def deck_nodesets(path):
+    """Nets that the deck seeds itself (its own .nodeset lines, lower case); those keep the deck's values."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from None
+    nets = set()
+    for line in text.splitlines():
+        if line.lower().startswith(".nodeset"):
+            nets.update(net.strip().lower() for net in NODESET.findall(line))
+    return nets
+
+
+def check_fixed_code(f_lo_mhz):
+    """MeasureError if a fixed code leaves the LO over FIXED_CODE_TOLERANCE from L1."""
+    off = abs(f_lo_mhz / GPS_L1_MHZ - 1)
+    if off > FIXED_CODE_TOLERANCE:
+        raise MeasureError(f"the deck's code puts the LO at {f_lo_mhz:.6g} MHz, {100 * off:.2g} % from "
+                           f"{GPS_L1_MHZ} MHz: the code is for another corner")
+
+
+def produce_seeded(folder):
+    """The second run, its operating point seeded with every net of the first, then its figures; MeasureError if
+    the deck's fixed code leaves the LO over 1 % from L1."""
+    seeds = read_seeds(folder / "quad_seeds.txt")
+    own = deck_nodesets(folder / "run.sp")
+    seeds = {net: volts for net, volts in seeds.items() if net.lower() not in own}
+    deck = runs.nodeset_deck(folder, seeds, "run.sp", "seeded.sp")
+    runs.run(["ngspice", "-b", "-D", "quad_seeded", deck], folder, "seeded.log", "the seeded quadrature run",
+             SEEDED_MINUTES, fallback_fails=True)
+    figures = produce(folder)
+    check_fixed_code(figures["f_lo_mhz"])
+    figures["elapsed_s"] = raw.elapsed_seconds(folder / "run.log") + raw.elapsed_seconds(folder / "seeded.log")
+    return figures
+
+
+def main(argv=()):
+    if list(argv) == ["--seeded"]:
+        return post.run("quad", produce_seeded)
+    if argv:
+        print(f"quad: unknown arguments {' '.join(argv)}", file=sys.stderr)
+        return 1
     return post.run("quad", produce)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -203,3 +203,40 @@ def test_garbled_split_fails(tmp_path, monkeypatch, capsys):
     status, figures, _ = run_post(tmp_path, monkeypatch, capsys)
     assert status != 0
     assert not figures
+
+
+def test_seeds_read(tmp_path):
+    path = tmp_path / "seeds.txt"
+    path.write_text("* Intermediate Transient Solution\n* Circuit: x\n.ic v(vddc) = 1.79\n.ic v(xldo.pg) = 1.6747\n")
+    assert quad.read_seeds(path) == {"vddc": 1.79, "xldo.pg": 1.6747}
+
+
+@pytest.mark.parametrize("text", ["", "* only a comment\n", ".ic v(vddc) = 1.79\nnot a seed\n", ".ic v(vddc) = abc\n"])
+def test_seeds_garbled(tmp_path, text):
+    path = tmp_path / "seeds.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        quad.read_seeds(path)
+
+
+def test_seeds_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        quad.read_seeds(tmp_path / "none.txt")
+
+
+def test_deck_nodesets(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.nodeset v(xcore.NB0)={1.8*(1-code_bit0)} v(code0)=0\nR1 a b 1\n.NODESET V(vb)=0.7\n")
+    assert quad.deck_nodesets(deck) == {"xcore.nb0", "code0", "vb"}
+
+
+def test_fixed_code():
+    quad.check_fixed_code(1575.42 * 1.009)
+    quad.check_fixed_code(1575.42 * 0.991)
+    for f_lo in (1575.42 * 1.011, 1575.42 * 0.989, 2 * 1575.42):
+        with pytest.raises(MeasureError):
+            quad.check_fixed_code(f_lo)
+
+
+def test_unknown_argument(capsys):
+    assert quad.main(["--seed"]) != 0

@@ -8,7 +8,7 @@
 .param tclk0=10n
 .param late=1n
 .param tpd={tclk0 + tclk + late}
-.param tsteady=1.4u
+.param tsteady=1.3u
 .param tpulse=30n
 .param trelease={tclk0 + (floor((tpd + tsteady - tclk0)/tclk) + 1)*tclk + late}
 .param tail=20n

@@ -17,8 +17,10 @@ Nothing is signed off. Every block is built. The core (pair, CML latches, MIM ba
 their ladder) is drawn by `layout/moolo_core.tcl`, matches its schematic in LVS, and every bench of
 `signoff/moolo.toml` simulates its extraction (capacitance only). The LO buffers are drawn by
 `layout/moolo_lobuf.tcl` and pass DRC and LVS in their own configuration,
-`signoff/moolo_lobuf.toml`, but the macro's benches still take them as their schematic, because
-their wiring would cost 0.45 mA more than the 7 mA row leaves (see `signoff/pending`). The other
+`signoff/moolo_lobuf.toml`, but they are not for use in the macro until they are redrawn, so the
+macro's benches still take them as their schematic. Their wiring would cost 0.45 mA more than the
+7 mA row leaves, and their outputs rise slower than they fall, so they also miss the duty row at
+the slow corner (55.05 % at ss_cold in their own block bench; see `signoff/pending`). The other
 blocks are schematics. The drawing scripts share their procs through `layout/procs.tcl`.
 
 The LO buffers now tie each pair's P and N chains together with weak cross-coupled keepers, which
