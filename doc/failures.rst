@@ -38,6 +38,14 @@ LO duty over mismatch with VDDC from the LDO
   overflowed in 7 of 30 samples at ff_cold; 20 ns steps ran the first eight samples there cleanly
   (ff_cold is not a corner of the rows). KLU would not take the seeds.
 
+Shorter quad runs for the CPU budget
+  To pay for quad_ldo, quad's code search ran 8 ns from 2 ns and its measured run ended at 16 ns.
+  The codes and nominal figures held at the five corners, but over the 30 samples
+  quad_phase_mismatch at ss_hot went from 2.92 to 3.10 deg (CI run of fd23163), because the
+  shorter runs measure a tank that has not quite settled. Both went back to 9 ns from 3 ns and
+  18 ns. tune's 30 ns runs with a 3 mA kick and wake's 1.3 us steady stretch stayed: band edges
+  within 0.2 MHz and every wake row met in the same run.
+
 Quadrature and duty over mismatch, second round (review findings R4-1 and R4-2)
   On the drawn core at ss_hot the 30 seeds gave 3.96 deg and a highest duty of 52.017 %
   (baseline ``signoff sim`` of quad, this round's first run). The latches' differential

@@ -1,7 +1,7 @@
 * moolo quad bench body for quad.sp and quad_ldo.sp, which make VDDC and NBIAS
 
 .param vbq=0.8
-.param tstop=16n
+.param tstop=18n
 .csparam tstop={tstop}
 
 * split=1 also writes the latch outputs, to split the error between latches and buffers
@@ -85,10 +85,10 @@ if search > 0
   alterparam code = 128
   reset
   save v(g1) v(g2)
-  tran 2p 8n 0 5p
+  tran 2p 9n 0 5p
   let tank = v(g1) - v(g2)
-  meas tran find_start when tank=0 rise=1 td=2n
-  meas tran find_stop when tank=0 rise=16 td=2n
+  meas tran find_start when tank=0 rise=1 td=3n
+  meas tran find_stop when tank=0 rise=16 td=3n
   let y_now = ((find_stop - find_start)/15)^2
   set y_a = $&y_now
   setplot const
@@ -101,10 +101,10 @@ if search > 0
     alterparam code = $&code_guess
     reset
     save v(g1) v(g2)
-    tran 2p 8n 0 5p
+    tran 2p 9n 0 5p
     let tank = v(g1) - v(g2)
-    meas tran find_start when tank=0 rise=1 td=2n
-    meas tran find_stop when tank=0 rise=16 td=2n
+    meas tran find_start when tank=0 rise=1 td=3n
+    meas tran find_stop when tank=0 rise=16 td=3n
     let y_now = ((find_stop - find_start)/15)^2
     set y_b = $&y_now
     setplot const
