@@ -71,9 +71,13 @@ crossing_detect_cold       detect.amp_ok_cold_v          at most 0.16 V
 Results
 -------
 
-Every figure below is from one ``make crossings`` run (``python3 crossings/run.py``) on the working
-tree after the LDO change described in the next section. The core is its extracted layout
-(capacitance only), every other block its schematic, and no mismatch is applied.
+The ldo, ldo_start and detect tables are from one ``make crossings`` run (``python3
+crossings/run.py``) on the working tree after the LDO change described in the next section. The
+start and lobuf tables are from ``python3 crossings/run.py --bench start`` and ``--bench lobuf``
+after the buffers' change for the duty over mismatch (the LO buffers' entry in
+``doc/failures.rst``); start had not been re-run since the drawn core's later changes, which moved
+its LO by about 5 %. The core is its extracted layout (capacitance only), every other block its
+schematic, and no mismatch is applied.
 
 LDO block bench (``ldo``):
 
@@ -110,14 +114,14 @@ Oscillator start (``start``, code 128, VCTRL 0.9 V):
 =========================  ========  ========  ==========  ==============  ======
 Corner                     t90       in-phase  LO          tank amplitude  rows
 =========================  ========  ========  ==========  ==============  ======
-ss_cold_high_vin           35.6 ns   0.146 %   1583.5 MHz  0.603 V         met
-fs_cold_high_vin           34.6 ns   0.140 %   1566.5 MHz  0.605 V         met
-sf_cold_high_vin           23.8 ns   0.160 %   1600.6 MHz  0.708 V         met
-ff_hot_low_vin             29.3 ns   0.140 %   1413.0 MHz  0.338 V         met
-ff_hot_low_vin_low_rc      21.0 ns   0.146 %   1585.5 MHz  0.536 V         met
-sf_hot_low_vin             21.4 ns   0.149 %   1594.7 MHz  0.544 V         met
-ff_cold_high_rc            29.4 ns   0.146 %   1412.1 MHz  0.469 V         met
-ss_hot_low_rc              32.9 ns   0.135 %   1567.9 MHz  0.471 V         met
+ss_cold_high_vin           36.3 ns   0.159 %   1660.8 MHz  0.608 V         met
+fs_cold_high_vin           35.0 ns   0.151 %   1641.6 MHz  0.610 V         met
+sf_cold_high_vin           24.0 ns   0.176 %   1682.5 MHz  0.717 V         met
+ff_hot_low_vin             28.7 ns   0.152 %   1482.4 MHz  0.351 V         met
+ff_hot_low_vin_low_rc      20.7 ns   0.157 %   1661.8 MHz  0.553 V         met
+sf_hot_low_vin             21.0 ns   0.162 %   1674.1 MHz  0.558 V         met
+ff_cold_high_rc            30.0 ns   0.160 %   1484.9 MHz  0.485 V         met
+ss_hot_low_rc              32.6 ns   0.146 %   1642.9 MHz  0.476 V         met
 =========================  ========  ========  ==========  ==============  ======
 
 LO buffers (``lobuf``, exact quadrature sources):
@@ -125,14 +129,14 @@ LO buffers (``lobuf``, exact quadrature sources):
 =========================  ===========  ==========  ==========  =======  ======
 Corner                     phase error  duty, min   duty, max   swing    rows
 =========================  ===========  ==========  ==========  =======  ======
-ss_cold_high_vin           0.006 deg    51.91 %     51.91 %     108.3 %  met
-fs_cold_high_vin           0.006 deg    51.21 %     51.21 %     107.5 %  met
-sf_cold_high_vin           0.006 deg    49.66 %     49.66 %     107.4 %  met
-ff_hot_low_vin             0.057 deg    51.03 %     51.08 %     105.4 %  met
-ff_hot_low_vin_low_rc      0.006 deg    50.56 %     50.56 %     105.4 %  met
-sf_hot_low_vin             0.000 deg    50.18 %     50.18 %     106.2 %  met
-ff_cold_high_rc            0.045 deg    49.19 %     49.23 %     106.4 %  met
-ss_hot_low_rc              0.006 deg    51.61 %     51.61 %     106.6 %  met
+ss_cold_high_vin           0.000 deg    51.41 %     51.41 %     108.4 %  met
+fs_cold_high_vin           0.006 deg    50.67 %     50.67 %     107.4 %  met
+sf_cold_high_vin           0.006 deg    49.91 %     49.91 %     107.5 %  met
+ff_hot_low_vin             0.040 deg    50.77 %     50.81 %     105.2 %  met
+ff_hot_low_vin_low_rc      0.006 deg    50.41 %     50.41 %     105.2 %  met
+sf_hot_low_vin             0.006 deg    50.14 %     50.14 %     106.0 %  met
+ff_cold_high_rc            0.034 deg    49.49 %     49.52 %     106.4 %  met
+ss_hot_low_rc              0.006 deg    50.82 %     50.82 %     106.4 %  met
 =========================  ===========  ==========  ==========  =======  ======
 
 Amplitude detector (``detect``), after the output change below, each run on its own
@@ -164,11 +168,11 @@ What the runs show:
   35 fF MIM cap takes MPASS's channel charge when CMP falls after a disable, which leaves the
   -49 to -76 mV dip in the table. The highest AMP_OK is VDDL plus at most 37 uV, and the bench
   rounds amp_ok_peak_pct to 0.01 %.
-- With high passives at ff (ff_hot_low_vin, ff_cold_high_rc) code 128 gives an LO of 1412 to
-  1413 MHz and the tank's amplitude falls to 0.338 V at ff_hot_low_vin, against 0.47 to 0.71 V at
-  the other crossings. The detector trips at 0.131 V there, which is 39 % of that amplitude.
-- The buffers' duty reaches 51.91 % at ss_cold_high_vin with no mismatch, 0.09 % inside the
-  52 % limit.
+- With high passives at ff (ff_hot_low_vin, ff_cold_high_rc) code 128 gives an LO of 1482 to
+  1485 MHz and the tank's amplitude falls to 0.351 V at ff_hot_low_vin, against 0.48 to 0.72 V at
+  the other crossings. The detector trips at 0.131 V there, which is 37 % of that amplitude.
+- The buffers' duty runs from 49.49 % (ff_cold_high_rc) to 51.41 % (ss_cold_high_vin) with no
+  mismatch, 0.59 % inside the 52 % limit.
 
 LDO start (review finding R3-6)
 -------------------------------
@@ -279,5 +283,5 @@ to source stepping and stopped on the same overflow.
 Open
 ----
 
-- The low tank amplitude at ff with high passives (0.338 V at ff_hot_low_vin), where the detector
-  trips at 39 % of the steady amplitude.
+- The low tank amplitude at ff with high passives (0.351 V at ff_hot_low_vin), where the detector
+  trips at 37 % of the steady amplitude.

@@ -70,9 +70,14 @@ capacitors into self-biased inverters, and drives the mixer through a gated seco
 output inverter. Weak cross-coupled keepers between the two second-stage nodes tie the P and N
 chains together, so each edge of one output is driven by the opposite edge of the other. The
 keepers sit on a footer that EN_CORE turns off, so while the core is disabled all four outputs stay
-low and the buffers draw only leakage (at most 0.9 uA, at ff_hot, block bench). Both buffers draw
-1.957 mA at tt in their block bench, against 1.958 mA before the keepers, because the output
-drivers (7/5 um) and the CML tails (17 fingers) were trimmed to pay for them.
+low and the buffers draw only leakage (at most 1.18 uA, at ff_hot, block bench). Both buffers draw
+1.930 mA at tt in their block bench. Each chain's duty is set by the balance of its stages'
+pull-ups and pull-downs, which makes up for the latch output's own asymmetry about its mean; a
+balance in time grows with the delay, so the duty is highest at the slow corner and at low VDDC.
+The second stage's enable device (4 um, against a 4 um input device), the shared footer (20 um)
+and the output pfets (9.5 um against 5 um nfets) are sized to narrow that spread: in the block
+bench the duty runs from 49.24 % at ff_cold to 51.18 % at ss_hot, and in quad_ldo it falls 4.3 %
+per volt of VDDC at ss_hot (a fit over its 30 samples).
 
 In power-down the LDO disconnects the IBIAS input, and the pin rests at the generator's compliance.
 While the pin rests no higher than VIN, the whole macro draws well under a nanoampere from VIN and

@@ -214,9 +214,9 @@ Later findings
 =====  ===========================================  ============================================================
 Item   Fix in the design                            Test or run
 =====  ===========================================  ============================================================
-F1     none kept yet: larger LDO mirrors narrowed   project rows duty_high_ldo_mismatch and duty_low_ldo_mismatch
-       the rail but slowed the LDO's start          (quad_ldo, 30 samples at ss_hot); listed in
-                                                    ``signoff/pending``
+F1     the buffers' duty moves less over corners    project rows duty_high_ldo_mismatch and duty_low_ldo_mismatch
+       and VDDC: enable device 4 um, footer 20 um,  (quad_ldo, 30 samples at ss_hot)
+       output pfets 9.5 um
 F2     the datasheet names the IBIAS generator,     reading; the pd figures with the pin above VIN are from a
        the drawn buffers' duty and the pin's rest   copy of the pd bench, outside CI
        for the power-down figure

@@ -16,7 +16,8 @@ LO duty over mismatch with VDDC from the LDO
   to 1.897 V (sigma 63 mV), against which the duty falls 4.8 % per volt; the four outputs' own
   mismatch adds sigma 0.21 % around that line. Both mirrors count about equally: with either one
   made 16 times larger the rail's sigma fell to 39 or 43 mV, with both to 17 mV (an LDO operating
-  point over the same seeds, ss_hot). quad_ldo now shows the fault as project rows at ss_hot.
+  point over the same seeds, ss_hot). quad_ldo shows the fault as project rows at ss_hot. Fix:
+  attempt 4 below, on the buffers' duty rather than on the rail.
 
   1. Both mirrors four times larger at the same W/L (M3, M9 10/4 um, M11, M14 16/4 um) and the
      detector's NBIAS copy with them: the rail's sigma fell to 33 mV (1.724 to 1.840 V) and the
@@ -29,6 +30,32 @@ LO duty over mismatch with VDDC from the LDO
 
   A fit to the 30 samples gives about 52.1 % for the worst even at the sigma of attempt 2, so
   the rail alone does not bring the row in; the outputs' own duty spread has to come down too.
+
+  The buffers' nominal duty ran from 49.34 % at ff_cold to 51.76 % at ss_hot (lobuf block bench).
+  A development copy of that bench that writes each stage's node (not committed) showed why: the
+  latch-like input crosses its own mean about 56 % of the period high, and the chains make up for
+  it with a rise-fall imbalance of about 45 ps at tt, mostly in the first inverter's footed
+  pull-down and the second stage's stacked one. An imbalance in time grows with the delay, to
+  35 ps at ff and 55 ps at ss, so every corner's duty moves with it, and so does the duty's
+  dependence on VDDC. Each sizing step moved ss_hot's duty about 1.3 to 1.8 times as far as
+  ff_cold's; a weaker pull-down in the second stage, a stronger footer and stronger output pfets
+  narrow that ratio the most. Two attempts on the buffers, each a quad run over the 30 seeds at
+  ss_cold, ss_hot and ff_cold on the drawn core:
+
+  3. First inverters' and second stage's nfets narrower (MN1 and MN2 4 to 3 um, enable device 8 to
+     6 um), footer 10 to 20 um, output pfets 7 to 8.8 um: spread over the corners 2.42 to 1.85
+     points in the block bench, highest duty 51.50 % at ss_hot, lowest 48.05 % at ff_cold, but
+     quad_phase_mismatch grew to 3.73 deg at ss_cold (from 3.30) and 3.06 deg at ss_hot (from
+     2.92), the smaller input devices' mismatch, more than the tenth the fault allowed. Not kept.
+  4. The input devices as they were; the second stage's enable device 8 to 4 um, the shared footer
+     10 to 20 um and the output pfets 7 to 9.5 um (kept). Block bench: 49.24 % at ff_cold to
+     51.18 % at ss_hot, 1.930 mA at tt against 1.957 mA, delay 149 ps against 155 ps. Over the
+     30 seeds quad gives 51.37 % highest at ss_hot and 48.09 % lowest at ff_cold, and
+     quad_phase_mismatch 3.13 deg at ss_cold, 2.89 deg at ss_hot and 1.89 deg at ff_cold. quad_ldo
+     over its 30 samples at ss_hot gives 51.81 % highest (VDDC 1.675 to 1.897 V, the duty now
+     falling 4.3 % per volt, the outputs' own sigma 0.20 %) and 3.44 deg against 3.98 deg before.
+     top gives 6.959 mA at tt against 6.984 mA. The drawn buffers take the same sizes and pass
+     DRC and LVS (development ``signoff sim`` and ``signoff run --only drc,lvs`` runs).
 
   Making the bench: with the rail free, Newton from scratch, and gmin or source stepping after
   it, threw VDDC far enough to overflow the varactors' cosh in 9 to 16 of 30 samples, even with

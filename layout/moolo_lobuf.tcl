@@ -6,12 +6,12 @@ set sizes {
     M      nfet_01v8       10    0.15  4
     MP1    pfet_01v8       8     0.15  1
     MN1    nfet_01v8       4     0.15  1
-    MFOOT  nfet_01v8       10    0.15  2
+    MFOOT  nfet_01v8       20    0.15  2
     MP2    pfet_01v8       6     0.15  1
     MPE    pfet_01v8       0.42  0.15  1
-    MST    nfet_01v8       8     0.15  1
+    MST    nfet_01v8       4     0.15  1
     MN2    nfet_01v8       4     0.15  1
-    MPO    pfet_01v8       7     0.15  1
+    MPO    pfet_01v8       9.5   0.15  1
     MNO    nfet_01v8       5     0.15  1
     MKP    pfet_01v8       1     0.15  1
     MKN    nfet_01v8       0.6   0.15  1

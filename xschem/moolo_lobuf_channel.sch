@@ -75,12 +75,12 @@ C {lab_pin.sym} 1470 90 0 0 {name=l41 lab=AN}
 C {lab_pin.sym} 1430 120 0 0 {name=l42 lab=GN}
 C {lab_pin.sym} 1470 150 0 0 {name=l43 lab=FOOT}
 C {lab_pin.sym} 1470 120 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=MFOOT W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=MFOOT W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 90 0 0 {name=l45 lab=FOOT}
 C {lab_pin.sym} 1580 120 0 0 {name=l46 lab=ENI}
 C {lab_pin.sym} 1620 150 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1620 120 0 0 {name=l48 lab=VSS}
-T {shared footer, both inverters off while EN is low} 1640 160 0 0 0.2 0.2 {}
+T {shared footer, both inverters off while EN is low; 20 um so the pull-down slows less at ss, 85 C} 1640 160 0 0 0.2 0.2 {}
 T {gated second stage} 0 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP2P W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l49 lab=VDDC}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 130 400 0 0 {name=l54 lab=ENI}
 C {lab_pin.sym} 170 430 0 0 {name=l55 lab=BP}
 C {lab_pin.sym} 170 400 0 0 {name=l56 lab=VDDC}
 T {BP and BN high while EN is low, so the outputs sit low} 190 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MSTP W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MSTP W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l57 lab=BP}
 C {lab_pin.sym} -20 520 0 0 {name=l58 lab=ENI}
 C {lab_pin.sym} 20 550 0 0 {name=l59 lab=STP}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 20 610 0 0 {name=l61 lab=STP}
 C {lab_pin.sym} -20 640 0 0 {name=l62 lab=AP}
 C {lab_pin.sym} 20 670 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 20 640 0 0 {name=l64 lab=VSS}
-T {pull-down against pull-up sets the duty} 40 680 0 0 0.2 0.2 {}
+T {pull-down against pull-up sets the duty; the 4 um enable device halves the spread of the duty over corners} 40 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MP2N W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l65 lab=VDDC}
 C {lab_pin.sym} 380 400 0 0 {name=l66 lab=AN}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 570 370 0 0 {name=l69 lab=VDDC}
 C {lab_pin.sym} 530 400 0 0 {name=l70 lab=ENI}
 C {lab_pin.sym} 570 430 0 0 {name=l71 lab=BN}
 C {lab_pin.sym} 570 400 0 0 {name=l72 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MSTN W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MSTN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 490 0 0 {name=l73 lab=BN}
 C {lab_pin.sym} 380 520 0 0 {name=l74 lab=ENI}
 C {lab_pin.sym} 420 550 0 0 {name=l75 lab=STN}
@@ -125,18 +125,18 @@ C {lab_pin.sym} 380 640 0 0 {name=l78 lab=AN}
 C {lab_pin.sym} 420 670 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 420 640 0 0 {name=l80 lab=VSS}
 T {output drivers} 800 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPOP W=7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPOP W=9.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l81 lab=VDDC}
 C {lab_pin.sym} 780 400 0 0 {name=l82 lab=BP}
 C {lab_pin.sym} 820 430 0 0 {name=l83 lab=OUTP}
 C {lab_pin.sym} 820 400 0 0 {name=l84 lab=VDDC}
-T {P to N ratio for equal rise and fall into the mixer gate} 840 440 0 0 0.2 0.2 {}
+T {P to N ratio centres the duty between ff, -40 C and ss, 85 C} 840 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=MNOP W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 490 0 0 {name=l85 lab=OUTP}
 C {lab_pin.sym} 780 520 0 0 {name=l86 lab=BP}
 C {lab_pin.sym} 820 550 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 820 520 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 400 0 0 {name=MPON W=7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 400 0 0 {name=MPON W=9.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 0 {name=l89 lab=VDDC}
 C {lab_pin.sym} 1080 400 0 0 {name=l90 lab=BN}
 C {lab_pin.sym} 1120 430 0 0 {name=l91 lab=OUTN}
