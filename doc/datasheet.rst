@@ -147,13 +147,13 @@ The drawn core, 42,272 um2 (layout/plot_layout.py from the GDS of ``make layout`
 
 .. image:: moolo_lobuf_layout.png
 
-The drawn LO buffers, 18,926 um2, with I on the left and Q on the right, each the mirror image of
+The drawn LO buffers, 19,283 um2, with I on the left and Q on the right, each the mirror image of
 the other (layout/moolo_lobuf.tcl). They pass DRC and LVS, but they are not for use in the macro
 until they are redrawn, and the macro simulates them as their schematic (see ``signoff/pending``). Their
-wiring costs 0.45 mA more than the schematic at tt, and their outputs rise slower than they fall,
+wiring costs 0.48 mA more than the schematic at tt, and their outputs rise slower than they fall,
 so they also miss the duty row at the slow corner: in their own block bench, from latch-like
-quadrature sources, each output's duty is 55.05 to 55.07 % at ss_cold (VDDC 1.746 V) and 52.04 % at
-tt, against 50 +- 2 %, where the schematic gives 51.64 % at ss_cold with VDDC at 1.8 V
+quadrature sources, each output's duty is 54.82 to 54.85 % at ss_cold (VDDC 1.746 V) and 51.56 % at
+tt, against 50 +- 2 %, where the schematic gives 51.37 % at ss_cold with VDDC at 1.8 V
 (``signoff sim`` of signoff/moolo_lobuf.toml and of the schematic's lobuf bench, nominal).
 
 Quadrature over mismatch
@@ -164,24 +164,24 @@ I/Q error of the pairs (the fundamental of LO_QP - LO_QN against that of LO_IP -
 degrees, ``iq_err_deg``) and the skew within each pair (``skew_i_deg``, ``skew_q_deg``, the
 fundamental of LO_IN against LO_IP's, less 180 degrees). With ``--at split=1`` it also writes the
 latch outputs and splits each step into the latches' share and the buffers'. The table gives the
-worst of the 30 samples at each corner (``signoff sim`` of quad with ``--samples 30``, drawn core,
-buffers as their schematic). The per-output figure misses 3 degrees at ss_cold only.
+worst of the 30 samples at each corner (quad in the signoff run of ``.ci/run`` at b0a6678, drawn
+core, buffers as their schematic). The per-output figure misses 3 degrees at ss_cold only.
 
 ==================================  =======  =======  =======  =======  =======
 Figure (worst of 30, degrees)       tt       ss_cold  ss_hot   ff_cold  ff_hot
 ==================================  =======  =======  =======  =======  =======
-Each output against LO_IP           2.58     3.31     2.93     1.94     2.14
-I/Q error of the pairs              1.85     2.93     2.02     1.54     1.35
-Skew within the I pair              2.26     3.50     2.67     1.58     1.37
-Skew within the Q pair              1.45     2.31     1.85     1.09     0.92
+Each output against LO_IP           2.41     3.13     2.89     1.89     2.07
+I/Q error of the pairs              1.90     2.86     1.99     1.56     1.37
+Skew within the I pair              2.20     3.43     2.66     1.72     1.22
+Skew within the Q pair              1.38     2.28     1.79     1.07     0.91
 ==================================  =======  =======  =======  =======  =======
 
 quad_ldo runs the same measurement with VDDC and NBIAS from the LDO, the enable shifters and the
 detector in place and IBIAS from the generator, so the rail's own spread over mismatch is in the
-duty. VDDC is the IBIAS copy times the LDO's resistor, and its two mirrors spread it with a sigma
-of 63 mV at ss_hot, against which the duty falls 4.8 % per volt. Over the 30 samples at ss_hot the
-highest duty is 52.35 % against 52 % (``signoff sim`` of quad_ldo), and the row stays in
-``signoff/pending``. quad_ldo holds the bank code that the search finds at ss_hot (76) and fails a
+duty. VDDC is the IBIAS copy times the LDO's resistor, and its two mirrors spread it from 1.675 to
+1.897 V (sigma 63 mV) over the 30 samples at ss_hot, against which the duty falls 4.3 % per volt.
+The highest duty there is 51.81 % against 52 %, the lowest 49.93 %, and the worst output's phase
+3.44 deg (quad_ldo in the signoff run of ``.ci/run`` at b0a6678). quad_ldo holds the bank code that the search finds at ss_hot (76) and fails a
 run whose LO is more than 1 % from 1575.42 MHz, so it serves that corner only.
 
 Start-up and current

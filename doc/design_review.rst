@@ -169,10 +169,10 @@ Item   Fix in the design                            Test or run
 R4-1   weak cross-coupled keepers between BP and    ``quad`` over the 30 seeds at every corner prints
        BN of each buffer channel, off with the      ``iq_err_deg``, ``skew_i_deg`` and ``skew_q_deg``; with
        enable; output drivers and tails trimmed to  ``--at split=1`` the latches' and the buffers' shares.
-       pay for them (attempts 4 to 7)               Schematic buffers: 2.58 to 2.93 deg at tt, ss_hot, ff_cold
-                                                    and ff_hot, 3.31 deg at ss_cold (listed); duty within
-                                                    48.19 to 51.94 % at every corner. The latches' offset was
-                                                    not reduced
+       pay for them (attempts 4 to 7)               Schematic buffers: 1.89 to 2.89 deg at tt, ss_hot, ff_cold
+                                                    and ff_hot, 3.13 deg at ss_cold (listed); duty within
+                                                    48.09 to 51.37 % at every corner (CI run of b0a6678). The
+                                                    latches' offset was not reduced
 R4-2   buffer changes judged with quad over the     every attempt of this round is a quad run over 30 seeds
        seeds, not the block bench alone             at ss_hot and ss_cold, with the split
 R4-3   quad's code search takes two runs instead    the benches' printed times of the CI run, in the README's
@@ -192,9 +192,10 @@ Review of the plan for the drawn buffers
 =====  ===========================================  ============================================================
 Item   Fix in the design                            Test or run
 =====  ===========================================  ============================================================
-P4-1   the keepers are paid for inside the buffers  ``top`` at tt: active_current 6.984 mA (``signoff sim``);
-       (7/5 um output drivers, 17-finger tails);    the buffers' block bench at tt gives 1.957 mA against
-       the LDO is unchanged                         1.958 mA before
+P4-1   the keepers are paid for inside the buffers  ``top`` at tt: active_current 6.959 mA (CI run of b0a6678);
+       (17-finger tails; since F1 9.5/5 um output   the buffers' block bench at tt gives 1.930 mA against
+       drivers and a 4 um enable device); the LDO   1.958 mA before the keepers
+       is unchanged
 P4-2   the keepers sit on a footer switched by the  project rows buffer_off_outputs (each of the four outputs,
        enable, so they are off with EN_CORE low     at most 0.1 V) and buffer_off_current (at most 5 uA) from
                                                     the buffers' block bench at every corner
