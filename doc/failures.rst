@@ -37,10 +37,11 @@ LO duty over mismatch with VDDC from the LDO
   it with a rise-fall imbalance of about 45 ps at tt, mostly in the first inverter's footed
   pull-down and the second stage's stacked one. An imbalance in time grows with the delay, to
   35 ps at ff and 55 ps at ss, so every corner's duty moves with it, and so does the duty's
-  dependence on VDDC. Each sizing step moved ss_hot's duty about 1.3 to 1.8 times as far as
-  ff_cold's; a weaker pull-down in the second stage, a stronger footer and stronger output pfets
-  narrow that ratio the most. Two attempts on the buffers, each a quad run over the 30 seeds at
-  ss_cold, ss_hot and ff_cold on the drawn core:
+  dependence on VDDC. Each sizing step moved ss_hot's duty about 1.2 to 1.8 times as far as
+  ff_cold's: a weaker pull-down in the second stage (1.5) and a stronger footer (1.8) lower
+  ss_hot furthest against ff_cold, and stronger output pfets (1.3) raise both nearly alike, which
+  puts the duty back in the middle. Two attempts on the buffers, each a quad run over the 30 seeds
+  at ss_cold, ss_hot and ff_cold on the drawn core:
 
   3. First inverters' and second stage's nfets narrower (MN1 and MN2 4 to 3 um, enable device 8 to
      6 um), footer 10 to 20 um, output pfets 7 to 8.8 um: spread over the corners 2.42 to 1.85
