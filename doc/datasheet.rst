@@ -77,7 +77,8 @@ balance in time grows with the delay, so the duty is highest at the slow corner 
 The second stage's enable device (4 um, against a 4 um input device), the shared footer (20 um)
 and the output pfets (9.5 um against 5 um nfets) are sized to narrow that spread: in the block
 bench the duty runs from 49.24 % at ff_cold to 51.18 % at ss_hot, and in quad_ldo it falls 4.3 %
-per volt of VDDC at ss_hot (a fit over its 30 samples).
+per volt of VDDC at ss_hot (a fit over its 30 samples). These figures are the buffers' schematic
+with the extracted core, from the signoff run of ``.ci/run`` at b0a6678.
 
 In power-down the LDO disconnects the IBIAS input, and the pin rests at the generator's compliance.
 While the pin rests no higher than VIN, the whole macro draws well under a nanoampere from VIN and
@@ -147,14 +148,15 @@ The drawn core, 42,272 um2 (layout/plot_layout.py from the GDS of ``make layout`
 
 .. image:: moolo_lobuf_layout.png
 
-The drawn LO buffers, 19,283 um2, with I on the left and Q on the right, each the mirror image of
+The drawn LO buffers, 19,283 um2 (signoff run of signoff/moolo_lobuf.toml at b0a6678), with I on the left and Q on the right, each the mirror image of
 the other (layout/moolo_lobuf.tcl). They pass DRC and LVS, but they are not for use in the macro
 until they are redrawn, and the macro simulates them as their schematic (see ``signoff/pending``). Their
 wiring costs 0.48 mA more than the schematic at tt, and their outputs rise slower than they fall,
 so they also miss the duty row at the slow corner: in their own block bench, from latch-like
 quadrature sources, each output's duty is 54.82 to 54.85 % at ss_cold (VDDC 1.746 V) and 51.56 % at
 tt, against 50 +- 2 %, where the schematic gives 51.37 % at ss_cold with VDDC at 1.8 V
-(``signoff sim`` of signoff/moolo_lobuf.toml and of the schematic's lobuf bench, nominal).
+(``signoff sim`` of signoff/moolo_lobuf.toml on the extracted buffers and of the schematic's lobuf
+bench, nominal, at b0a6678).
 
 Quadrature over mismatch
 ------------------------

@@ -103,7 +103,7 @@ C {lab_pin.sym} 20 610 0 0 {name=l61 lab=STP}
 C {lab_pin.sym} -20 640 0 0 {name=l62 lab=AP}
 C {lab_pin.sym} 20 670 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 20 640 0 0 {name=l64 lab=VSS}
-T {pull-down against pull-up sets the duty; the 4 um enable device halves the spread of the duty over corners} 40 680 0 0 0.2 0.2 {}
+T {pull-down against pull-up sets the duty; the 4 um enable device weakens it, which narrows the duty's spread over corners} 40 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MP2N W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l65 lab=VDDC}
 C {lab_pin.sym} 380 400 0 0 {name=l66 lab=AN}
